@@ -8,7 +8,22 @@ KETLD differential AC response
 .include lane.inc
 
 VCC    VCC    0      {vdd}
-VSIG   SP     SN     dc 0 ac 1
+VSIG   SP     SM     dc 0 ac 1
+
+* PAM4 levels held 300 ps each, for the static transfer. That is long
+* against the lane's 10 ps time constant and short against the HBTs'
+* thermal ones, so the levels are read at the quiescent temperature.
+.param tlev=300p tstep=20p
+VLEV   SM     SN     pwl(0 0 {tlev} 0
++ {tlev+tstep}   {-vin_ppd}   {2*tlev}   {-vin_ppd}
++ {2*tlev+tstep} {vin_ppd}    {3*tlev}   {vin_ppd}
++ {3*tlev+tstep} {-vin_ppd/3} {4*tlev}   {-vin_ppd/3}
++ {4*tlev+tstep} {vin_ppd/3}  {5*tlev}   {vin_ppd/3})
+.csparam tend={5*tlev}
+.csparam t0a={2*tlev-50p} t0b={2*tlev}
+.csparam t3a={3*tlev-50p} t3b={3*tlev}
+.csparam t1a={4*tlev-50p} t1b={4*tlev}
+.csparam t2a={5*tlev-50p} t2b={5*tlev}
 
 .control
 * doubler base level at the ends of the code range
@@ -40,6 +55,25 @@ print bw_ghz peaking_db
 * base drive against the output at the tone frequency
 let phase   = 180 / pi * (cph(v(outp) - v(outn)) - cph(v(xdut.b3p) - v(xdut.b3n)))
 meas ac b3_phase_deg find phase at=1e9
+
+* static transfer at the four PAM4 levels
+tran 1p $&tend 0 1p
+let vout = v(outp) - v(outn)
+meas tran lev0 avg vout from=$&t0a to=$&t0b
+meas tran lev3 avg vout from=$&t3a to=$&t3b
+meas tran lev1 avg vout from=$&t1a to=$&t1b
+meas tran lev2 avg vout from=$&t2a to=$&t2b
+let static_swing_v = abs(lev3 - lev0)
+let middle = (lev0 + lev3) / 2
+let es1 = (lev1 - middle) / (lev0 - middle)
+let es2 = (lev2 - middle) / (lev3 - middle)
+let spacing = vector(4)
+let spacing[0] = 3 * es1
+let spacing[1] = 3 * es2
+let spacing[2] = 2 - 3 * es1
+let spacing[3] = 2 - 3 * es2
+let static_rlm = vecmin(spacing)
+print static_swing_v static_rlm
 .endc
 
 .end

@@ -40,7 +40,7 @@ XCN    NCAS   VEE    cap_cmim w=40u l=40u
 * ------------------------------------------------------------------------------
 * Transconductor tail
 * ------------------------------------------------------------------------------
-* 28 mA down to 0.26 V of headroom. An npn keeps its output conductance and
+* 32 mA down to 0.25 V of headroom. An npn keeps its output conductance and
 * its collector capacitance low there, where an hv nmos sat at the edge of
 * triode with picofarads on the node and let supply ripple through.
 XQT0   TAIL   NBT     ET0    VEE  npn13G2 Nx=10
@@ -57,6 +57,8 @@ XQT10  TAIL   NBT     ET10   VEE  npn13G2 Nx=10
 XQT11  TAIL   NBT     ET11   VEE  npn13G2 Nx=10
 XQT12  TAIL   NBT     ET12   VEE  npn13G2 Nx=10
 XQT13  TAIL   NBT     ET13   VEE  npn13G2 Nx=10
+XQT14  TAIL   NBT     ET14   VEE  npn13G2 Nx=10
+XQT15  TAIL   NBT     ET15   VEE  npn13G2 Nx=10
 XRET0  ET0    VEE    VEE  rppd w=20u l=1.65u
 XRET1  ET1    VEE    VEE  rppd w=20u l=1.65u
 XRET2  ET2    VEE    VEE  rppd w=20u l=1.65u
@@ -71,6 +73,8 @@ XRET10 ET10   VEE    VEE  rppd w=20u l=1.65u
 XRET11 ET11   VEE    VEE  rppd w=20u l=1.65u
 XRET12 ET12   VEE    VEE  rppd w=20u l=1.65u
 XRET13 ET13   VEE    VEE  rppd w=20u l=1.65u
+XRET14 ET14   VEE    VEE  rppd w=20u l=1.65u
+XRET15 ET15   VEE    VEE  rppd w=20u l=1.65u
 
 * ------------------------------------------------------------------------------
 * Trim pins

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
-* Four Nx=5 devices a side keep the 22 mA peak at 1.1 mA per Nx, half of IKF.
+* Four Nx=5 devices a side keep the 25 mA peak at 1.25 mA per Nx.
 * The kit draws one area factor for each instance, so four average it.
 XQ1A  XP   GMP  E1   VEE  npn13G2 Nx=5
 XQ1B  XP   GMP  E1   VEE  npn13G2 Nx=5
@@ -18,20 +18,20 @@ XQ2B  XN   GMN  E2   VEE  npn13G2 Nx=5
 XQ2C  XN   GMN  E2   VEE  npn13G2 Nx=5
 XQ2D  XN   GMN  E2   VEE  npn13G2 Nx=5
 
-* RE of 7 ohm, rppd like the loads, so the gain is a ratio of like resistors
-XRE1  E1   TAIL VEE  rppd w=60u l=1.35u
-XRE2  E2   TAIL VEE  rppd w=60u l=1.35u
-
-* emitter peaking, zero placed against the ss_hot output and pre-driver poles
-XCE   E1   E2   cap_cmim w=24u l=24u
+* RE of 10 ohm, rppd like the loads, so the gain is a ratio of like
+* resistors. RE times the 16 mA tail is about six thermal voltages, which
+* holds the current's RLM near 0.97 at 60 % modulation.
+XRE1  E1   TAIL VEE  rppd w=42u l=1.35u
+XRE2  E2   TAIL VEE  rppd w=42u l=1.35u
 
 * ------------------------------------------------------------------------------
 * Doubler
 * ------------------------------------------------------------------------------
-XQ3A  OUTP B3P  XP   VEE  npn13G2 Nx=10
-XQ3B  OUTP B3P  XP   VEE  npn13G2 Nx=10
-XQ4A  OUTN B3N  XN   VEE  npn13G2 Nx=10
-XQ4B  OUTN B3N  XN   VEE  npn13G2 Nx=10
+* Nx=8 rather than 10 trims the output node's capacitance
+XQ3A  OUTP B3P  XP   VEE  npn13G2 Nx=8
+XQ3B  OUTP B3P  XP   VEE  npn13G2 Nx=8
+XQ4A  OUTN B3N  XN   VEE  npn13G2 Nx=8
+XQ4B  OUTN B3N  XN   VEE  npn13G2 Nx=8
 
 * 50 ohm terminations, rppd so that the gain is a ratio of like resistors
 XRLP  VCC  OUTP VEE  rppd w=20u l=3.58u
@@ -56,7 +56,8 @@ XQ6E  B3N  BDN  E6   VEE  npn13G2 Nx=1
 XRD5  E5   BDTAIL VEE rsil w=10u l=5.9u
 XRD6  E6   BDTAIL VEE rsil w=10u l=5.9u
 
-* R_B of 194 ohm puts B3 at the output's DC level with 3.6 mA a side
+* R_B of 194 ohm puts B3 at VCC - 0.70 V with 3.6 mA a side, 0.1 V above
+* the output's DC level
 XRBP  VCC  B3P  VEE  rppd w=4u l=2.72u
 XRBN  VCC  B3N  VEE  rppd w=4u l=2.72u
 

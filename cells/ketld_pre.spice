@@ -10,8 +10,10 @@
 * 50 ohm to a filtered VCC, so the input common mode is VCC at DC but the
 * supply ripple does not move the whole front end. No DC current flows in
 * the terminations, only the followers' base current.
-XRTP  TCM  INP  VEE  rsil w=5u l=34.4u
-XRTN  TCM  INN  VEE  rsil w=5u l=34.4u
+* rppd rather than rsil, because rsil's 3100 ppm/K and wider corners ran
+* from 39 ohm to 67 ohm and set most of the lane's gain spread.
+XRTP  TCM  INP  VEE  rppd w=10u l=1.65u
+XRTN  TCM  INN  VEE  rppd w=10u l=1.65u
 XRTF  VCC  TCM  VEE  rppd w=1u l=3.6u
 XCTF  TCM  VEE  cap_cmim w=40u l=40u
 
@@ -48,8 +50,13 @@ XQ10C PCP  E8   S10  VEE  npn13G2 Nx=1
 XQ10D PCP  E8   S10  VEE  npn13G2 Nx=1
 
 * RE_P against R_P sets the gain, both rppd
-XREP9  S9  PT   VEE  rppd w=5u l=0.96u
-XREP10 S10 PT   VEE  rppd w=5u l=0.96u
+XREP9  S9  PT   VEE  rppd w=5u l=0.693u
+XREP10 S10 PT   VEE  rppd w=5u l=0.693u
+
+* The lane's peaking sits here, where the modulation is about 15 %. A
+* capacitor across RE would strip the transconductor's degeneration on
+* the edges, where its current swings furthest.
+XCP   S9   S10  cap_cmim w=7.5u l=7.5u
 
 * 10 mA tail, cascoded
 XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=10
@@ -64,9 +71,10 @@ XRS9D ES9D VEE  VEE  rppd w=20u l=1.65u
 XRS9E ES9E VEE  VEE  rppd w=20u l=1.65u
 XMC9  PT   NCAS PTS  VEE  sg13_hv_nmos w=1000u l=0.5u ng=50 as=196p ad=190p ps=1060u pd=1019u
 
-* 0.60 V drop keeps Q9 and Q10 near 1.14 V and B3 drive levels at VCC - 0.6
-XRP9  VCC  PCN  VEE  rppd w=5u l=2.04u
-XRP10 VCC  PCP  VEE  rppd w=5u l=2.04u
+* 0.57 V drop, a compromise between Q9 and Q10 at 3.15 V and cold and the
+* tail sink's headroom at 2.85 V under the larger RE drop
+XRP9  VCC  PCN  VEE  rppd w=5u l=1.925u
+XRP10 VCC  PCP  VEE  rppd w=5u l=1.925u
 
 * ------------------------------------------------------------------------------
 * Level shift to the transconductor
@@ -101,8 +109,9 @@ XRS11C ES11C VEE VEE rppd w=10u l=1.65u
 XRS12A ES12A VEE VEE rppd w=10u l=1.65u
 XRS12B ES12B VEE VEE rppd w=10u l=1.65u
 XRS12C ES12C VEE VEE rppd w=10u l=1.65u
-XMC11 GMP  NCAS GMPS VEE  sg13_hv_nmos w=300u l=0.5u ng=16 as=62.62p ad=57p ps=344.2u pd=306.1u
-XMC12 GMN  NCAS GMNS VEE  sg13_hv_nmos w=300u l=0.5u ng=16 as=62.62p ad=57p ps=344.2u pd=306.1u
+* kept small, as their drains load the GM node
+XMC11 GMP  NCAS GMPS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
+XMC12 GMN  NCAS GMNS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
 
 * ------------------------------------------------------------------------------
 * Attenuator to the base-drive pair
