@@ -6,8 +6,16 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LANES   := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP   := tt ss_cold ss_hot
+CROSSED := ss_cold_3v15 ff_hot_2v85 res_wcs_hbt_bcs res_bcs_hbt_wcs
+BENCHES := ac bias vce pam4 psrr
+DOUBLER := tt ss_cold ss_hot
+JOBS    ?= 2
 
-.PHONY: all setup test patterns signoff sweep clean
+# options of the crossed runs, by bench
+OPTIONS_vce  := --at vdd=3.15
+OPTIONS_psrr := --samples 0
+
+.PHONY: all setup test patterns signoff sweep crossed doubler clean
 
 all: test signoff
 
@@ -42,6 +50,32 @@ sweep: setup
 	  signoff sim signoff/ketld.toml sweep --corner $$corner --out build/sweep/$$corner > build/sweep_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/sweep_report.py $(foreach corner,$(SWEEP),build/sweep/$(corner)/spec/sweep/$(corner))
+
+# Each block's shortest bench at the crossings, JOBS runs at a time. A failed
+# run leaves its log and exit status for the report, which fails it there.
+crossed: setup
+	rm -rf build/crossed
+	$(MAKE) --no-print-directory -j$(JOBS) \
+	  $(foreach corner,$(CROSSED),$(foreach bench,$(BENCHES),build/crossed/$(corner)/$(bench).log))
+	$(PYTHON) benches/crossed_report.py build/crossed
+
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	@echo "crossed $(notdir $(@D)) $(notdir $*)"
+	@signoff sim benches/crossed.toml $(notdir $*) --corner $(notdir $(@D)) --out build/crossed/$* \
+	  $(OPTIONS_$(notdir $*)) > $@ 2>&1; echo $$? > build/crossed/$*.status
+
+# doubler alone against its base drive, about 2 minutes a corner
+doubler: setup
+	rm -rf build/doubler
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach corner,$(DOUBLER),build/doubler/$(corner).log)
+	$(PYTHON) benches/doubler_report.py $(foreach corner,$(DOUBLER),build/doubler/$(corner))
+
+build/doubler/%.log:
+	@mkdir -p $(@D)
+	@echo "doubler $*"
+	@signoff sim benches/doubler.toml doubler --corner $* --out build/doubler/$* > $@ 2>&1; \
+	  echo $$? > build/doubler/$*.status
 
 clean:
 	rm -rf build
