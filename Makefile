@@ -6,8 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LANES   := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP   := tt ss_cold ss_hot
+GDS     := build/gds/ketld_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns signoff sweep clean
+.PHONY: all setup test patterns layout plot signoff sweep clean
 
 all: test signoff
 
@@ -25,9 +27,22 @@ patterns:
 	$(PYTHON) benches/pattern.py
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/ketld_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/ketld_core.py -rd out=$@
+
+# drawing of the core, generated and committed
+plot: $(GDS)
+	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(GDS) -rd png=doc/ketld_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(LANES); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -18,9 +18,13 @@ XQ2B  XN   GMN  E2   VEE  npn13G2 Nx=5
 XQ2C  XN   GMN  E2   VEE  npn13G2 Nx=5
 XQ2D  XN   GMN  E2   VEE  npn13G2 Nx=5
 
-* RE of 7 ohm, rppd like the loads, so the gain is a ratio of like resistors
-XRE1  E1   TAIL VEE  rppd w=60u l=1.35u
-XRE2  E2   TAIL VEE  rppd w=60u l=1.35u
+* RE of 7 ohm, rppd like the loads, so the gain is a ratio of like resistors.
+* Every resistor of the core is two parallel segments a side, which the layout
+* (layout/ketld_core.py) interdigitates in ABBA order.
+XRE1A E1   TAIL VEE  rppd w=30u l=1.35u
+XRE1B E1   TAIL VEE  rppd w=30u l=1.35u
+XRE2A E2   TAIL VEE  rppd w=30u l=1.35u
+XRE2B E2   TAIL VEE  rppd w=30u l=1.35u
 
 * emitter peaking, zero placed against the ss_hot output and pre-driver poles
 XCE   E1   E2   cap_cmim w=24u l=24u
@@ -34,30 +38,35 @@ XQ4A  OUTN B3N  XN   VEE  npn13G2 Nx=10
 XQ4B  OUTN B3N  XN   VEE  npn13G2 Nx=10
 
 * 50 ohm terminations, rppd so that the gain is a ratio of like resistors
-XRLP  VCC  OUTP VEE  rppd w=20u l=3.58u
-XRLN  VCC  OUTN VEE  rppd w=20u l=3.58u
+XRLPA VCC  OUTP VEE  rppd w=10u l=3.58u
+XRLPB VCC  OUTP VEE  rppd w=10u l=3.58u
+XRLNA VCC  OUTN VEE  rppd w=10u l=3.58u
+XRLNB VCC  OUTN VEE  rppd w=10u l=3.58u
 
 * ------------------------------------------------------------------------------
 * Base-drive pair
 * ------------------------------------------------------------------------------
-* five Nx=1 devices hold 3.6 mA a side at code 31 under IKF/2
+* four Nx=1 devices a side, an even count for the common centroid, carry
+* 0.9 mA each at code 31, under IKF/2
 XQ5A  B3P  BDP  E5   VEE  npn13G2 Nx=1
 XQ5B  B3P  BDP  E5   VEE  npn13G2 Nx=1
 XQ5C  B3P  BDP  E5   VEE  npn13G2 Nx=1
 XQ5D  B3P  BDP  E5   VEE  npn13G2 Nx=1
-XQ5E  B3P  BDP  E5   VEE  npn13G2 Nx=1
 XQ6A  B3N  BDN  E6   VEE  npn13G2 Nx=1
 XQ6B  B3N  BDN  E6   VEE  npn13G2 Nx=1
 XQ6C  B3N  BDN  E6   VEE  npn13G2 Nx=1
 XQ6D  B3N  BDN  E6   VEE  npn13G2 Nx=1
-XQ6E  B3N  BDN  E6   VEE  npn13G2 Nx=1
 
 * light degeneration, below re over most codes, so the gain follows the tail
-XRD5  E5   BDTAIL VEE rsil w=10u l=5.9u
-XRD6  E6   BDTAIL VEE rsil w=10u l=5.9u
+XRD5A E5   BDTAIL VEE rsil w=5u l=5.9u
+XRD5B E5   BDTAIL VEE rsil w=5u l=5.9u
+XRD6A E6   BDTAIL VEE rsil w=5u l=5.9u
+XRD6B E6   BDTAIL VEE rsil w=5u l=5.9u
 
 * R_B of 194 ohm puts B3 at the output's DC level with 3.6 mA a side
-XRBP  VCC  B3P  VEE  rppd w=4u l=2.72u
-XRBN  VCC  B3N  VEE  rppd w=4u l=2.72u
+XRBPA VCC  B3P  VEE  rppd w=2u l=2.72u
+XRBPB VCC  B3P  VEE  rppd w=2u l=2.72u
+XRBNA VCC  B3N  VEE  rppd w=2u l=2.72u
+XRBNB VCC  B3N  VEE  rppd w=2u l=2.72u
 
 .ends ketld_core
