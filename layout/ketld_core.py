@@ -49,8 +49,11 @@ STRAP_W        = 1.0     # emitter straps, which carry the peaking current
 STRAP_GAP      = 0.6
 LINK_W         = 0.5     # collector straps, which carry no DC
 STUB_W         = 1.0
-TAIL_H         = 3.1
-SUPPLY_H       = 6.0
+# Wide runs hold the kit's 2 mA/um on Metal2 to Metal4 (SG13G2 process
+# specification, section 2.15), each metal of a stack counted.
+TAIL_H         = 4.0     # TAIL and BDTAIL buses, Metal2 and Metal3
+TAIL_STUB_W    = 8.0     # TAIL takes 28 mA out through its stub
+SUPPLY_H       = 8.0     # VCC bus, Metal3 and Metal4, 35 mA
 LINE_W         = 1.0     # input lines
 LINE_GAP       = 3.0     # input lines to the dummy columns
 LEAD_W         = 2.0     # output leads
@@ -550,9 +553,11 @@ bdp = draw("Metal2", box(x_bdp, south, x_bdp + LINE_W, bd_bus["P"].top))
 bdn = draw("Metal3", box(x_bdn, south, x_bdn + LINE_W, bd_bus["N"].top))
 cuts("Via2", overlap(bdn, bd_bus["N"]))
 x_mid = (X_MAIN + X_MAIN_END) / 2
-tail = draw("Metal3", box(x_mid - 1.5, south, x_mid + 1.5, tail_bus.top))
+tail = box(x_mid - TAIL_STUB_W / 2, south, x_mid + TAIL_STUB_W / 2, tail_bus.top)
+stack(tail, 2, 3)
 x_mid_q5 = (X_Q5 + X_Q5_END) / 2
-bdtail = draw("Metal3", box(x_mid_q5 - 1.5, south, x_mid_q5 + 1.5, bdtail_bus.top))
+bdtail = box(x_mid_q5 - TAIL_STUB_W / 2, south, x_mid_q5 + TAIL_STUB_W / 2, bdtail_bus.top)
+stack(bdtail, 2, 3)
 
 leads = {}
 for side, offset in (("P", -LEAD_OFFSET), ("N", LEAD_OFFSET)):
