@@ -10,12 +10,14 @@ CROSSED := ss_cold_3v15 ff_hot_2v85 res_wcs_hbt_bcs res_bcs_hbt_wcs
 BENCHES := ac bias vce pam4 psrr
 DOUBLER := tt ss_cold ss_hot
 JOBS    ?= 2
+GDS     := build/gds/ketld_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 # options of the crossed runs, by bench
 OPTIONS_vce  := --at vdd=3.15
 OPTIONS_psrr := --samples 0
 
-.PHONY: all setup test patterns signoff sweep crossed doubler clean
+.PHONY: all setup test patterns layout plot signoff sweep crossed doubler clean
 
 all: test signoff
 
@@ -33,9 +35,22 @@ patterns:
 	$(PYTHON) benches/pattern.py
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/ketld_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r layout/ketld_core.py -rd out=$@
+
+# drawing of the core, generated and committed
+plot: $(GDS)
+	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(GDS) -rd png=doc/ketld_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(LANES); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -45,7 +60,7 @@ signoff: setup
 # Recorded runs, not in CI
 # ------------------------------------------------------------------------------
 # HD3 at all 32 codes, about 5 minutes a corner, corners in parallel
-sweep: setup
+sweep: setup layout
 	@for corner in $(SWEEP); do \
 	  signoff sim signoff/ketld.toml sweep --corner $$corner --out build/sweep/$$corner > build/sweep_$$corner.log 2>&1 & \
 	done; wait
@@ -53,7 +68,7 @@ sweep: setup
 
 # Each block's shortest bench at the crossings, JOBS runs at a time. A failed
 # run leaves its log and exit status for the report, which fails it there.
-crossed: setup
+crossed: setup layout
 	rm -rf build/crossed
 	$(MAKE) --no-print-directory -j$(JOBS) \
 	  $(foreach corner,$(CROSSED),$(foreach bench,$(BENCHES),build/crossed/$(corner)/$(bench).log))

@@ -14,6 +14,8 @@ XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS TAIL BDTAIL B3P B3N ke
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
+* Routes between the blocks and to the pads. The core's own wiring comes
+* from its extraction.
 * pre-driver to core, about 60 um of Metal3 each
 XWGMP  GMP    VEE  cparasitic c=8f
 XWGMN  GMN    VEE  cparasitic c=8f

@@ -145,6 +145,86 @@ yet is marked so and stands in ``signoff/pending``.
        judge every one of them.
      - rows swing_tt and swing
 
+Findings of the second review, made after the first lane was built, are
+listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The transistor lane reads a level RLM of 0.918 at ss_hot at 28 GBd.
+       The capacitor across RE strips the transconductor's degeneration on
+       the edges.
+     - serious
+     - Peaking moved to the pre-driver, RE of 10 ohm on 16 mA tails (design
+       failures, section 10).
+     - row rlm_lane (pam4 ``level_rlm``, at least 0.955 at every corner and
+       at codes 0, 16 and 31), and ``static_rlm`` of the ac bench
+   * - V2
+     - The rsil terminations run from 39 ohm to 67 ohm, so the swing spreads
+       by 10 % over the corners and ss_hot runs hottest in RLM.
+     - serious
+     - rppd terminations (45 ohm to 55 ohm), swing 1.60 V to 1.74 V over the
+       locked corners.
+     - rows swing, swing_tt and rlm_lane; ``make crossed``
+   * - V3
+     - An agreement window of 0.01 between model and transistors uses up
+       the rlm row's margin.
+     - serious
+     - The transistor row is held at 0.955, and the model's agreement is
+       held within 0.005.
+     - row rlm_lane now; the model's agreement row comes with the model
+       (pending row ``model``)
+   * - V4
+     - The reference device and the two helper followers of ketld_bias run
+       at 1.70 V to 2.27 V at 3.15 V.
+     - serious
+     - BIAS_FIX
+     - BIAS_COVER
+   * - V5
+     - The 32-code sweep moves HD3 by under 0.6 dB, best at code 0.
+     - moderate
+     - None that keeps the design's margins. Three attempts are recorded
+       (design failures, sections 1, 11 and 12).
+     - ``make sweep``, ``make doubler``; pending row ``trim_authority``
+   * - V6
+     - The tail sink runs at the knee of the npn at ss_cold.
+     - moderate
+     - Measured, not moved. The part of the tail current that follows the
+       ripple is 0.30 % at ss_cold, with 0.25 V across the sink.
+     - pam4 figures ``tail_dip_pct`` and ``tail_vce_min_v``
+   * - V7
+     - The HBT self-heating limiter receives NaN at ss_cold.
+     - moderate
+     - NAN_FIX
+     - NAN_COVER
+   * - V8
+     - Without edge current from the emitter peaking, ss_hot is held to the
+       output pole.
+     - moderate
+     - The peaking's zero sits on the GM follower and output poles from the
+       pre-driver, and Q3 and Q4 shrink to Nx=8.
+     - row bw on the extracted core; pam4 ``overshoot_pct``
+   * - V9
+     - Five units a side have no common centroid, and mirrored resistors do
+       not cancel a gradient.
+     - moderate
+     - Q5 and Q6 are four devices a side, and the loads, RE and R_B are
+       interdigitated segments.
+     - LVS of the drawn core; row psrr on the extracted core
+   * - V10
+     - The model bench had no run left for a dynamic fit.
+     - moderate
+     - The dynamic term is fitted to a short block run of full-swing edges.
+     - the model bench's run count, which comes with the model (pending row
+       ``model``)
+
 3 Changes found in design
 =========================
 

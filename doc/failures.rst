@@ -117,5 +117,56 @@ ss_hot, 0.927 to 0.932 at ss_cold and 0.965 to 0.967 at ff_cold over codes
 (-43.9 dBc at tt) predicts about 0.96 for the 1.8 Vppd eye, so most of the
 shortfall is dynamic, at the 28 GBd edges. Lowering the gain cannot close it
 without taking the swing below 1.5 Vppd, because the shortfall grows as the
-square of the swing. No fix is in yet. The row stays pending, and the model
-will be held to these transistor figures.
+square of the swing. Note 10 gives the cause and the fix.
+
+10 Level RLM at 28 GBd fell to 0.918 on transistors
+===================================================
+
+The pam4 pattern read at each stage's differential node, with the post's
+fitted levels, located the loss of note 9 (code 16, ss_hot, commit ca8ab29).
+The pins gave 1.000, the pre-driver 0.997 and the GM node 0.985, but the
+transconductor's current, read across RE, gave 0.929 and the output 0.921.
+The capacitor across RE took the degeneration away on the edges, where the
+Q1 current swung from 4.2 mA to 23.6 mA. The rsil input terminations added a
+gain spread of 10 % over the corners (39 ohm to 67 ohm), so the swing, and
+with it the cubic term, was largest at ss_hot.
+
+Trial runs of the same pattern at ss_hot on uncommitted variants of that
+commit gave the steps below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Bandwidth
+     - Outer swing
+     - Level RLM
+   * - CE removed
+     - 9.7 GHz
+     - 1.58 V
+     - 0.959
+   * - CE removed, RE 10 ohm
+     - 9.8 GHz
+     - 1.29 V
+     - 0.978
+   * - and 60 fF across the pre-driver emitters
+     - 13.5 GHz
+     - 1.40 V
+     - 0.969
+   * - and rppd terminations, RE_P 48 ohm, tails of 16 mA
+     - 14.9 GHz
+     - 1.66 V
+     - 0.967
+
+A DC sweep at the four PAM4 levels showed that the transconductor also lost
+most of the static linearity (0.999 at GM, 0.954 in its current), because RE
+of 7 ohm on 14 mA is under four thermal voltages. The fix keeps it
+degenerated at every frequency. RE is 10 ohm on 16 mA tails, the peaking is
+an 84 fF capacitor across the pre-driver emitters, whose modulation is about
+15 %, the terminations are rppd, R_P drops 0.57 V, Q3 and Q4 are Nx=8 and
+the GM cascodes are a third of their old width. At commit 065a333 the pam4
+bench reads a level RLM of 0.966 to 0.969 at ss_hot, 0.972 at ss_cold,
+0.979 at tt and 0.984 at ff_cold over codes 0, 16 and 31, with outer swings
+of 1.596 V to 1.736 V, and the ac bench reads 18.3 GHz at ss_hot
+(``signoff sim signoff/ketld.toml pam4 --corner C`` and ``ac --corner
+ss_hot``). Power rose from 182.6 mW to 193.8 mW at tt.
