@@ -6,7 +6,7 @@ KETLD doubler alone against its antiphase drive
 * current at the doubler emitters and an antiphase voltage at its bases. Both
 * come from ideal sources, which only a bench may hold.
 
-.param quiescent=14m
+.param quiescent=16m
 .csparam quiescent={quiescent}
 .csparam swing={vout_ppd/4}
 .csparam supply={vdd}
@@ -17,13 +17,15 @@ VCC    VCC    0      {vdd}
 * ------------------------------------------------------------------------------
 * Doubler and loads, as drawn in ketld_core
 * ------------------------------------------------------------------------------
-XQ3A   OUTP   B3P    XP     0      npn13G2 Nx=10
-XQ3B   OUTP   B3P    XP     0      npn13G2 Nx=10
-XQ4A   OUTN   B3N    XN     0      npn13G2 Nx=10
-XQ4B   OUTN   B3N    XN     0      npn13G2 Nx=10
+XQ3A   OUTP   B3P    XP     0      npn13G2 Nx=8
+XQ3B   OUTP   B3P    XP     0      npn13G2 Nx=8
+XQ4A   OUTN   B3N    XN     0      npn13G2 Nx=8
+XQ4B   OUTN   B3N    XN     0      npn13G2 Nx=8
 
-XRLP   VCC    OUTP   0      rppd w=20u l=3.58u
-XRLN   VCC    OUTN   0      rppd w=20u l=3.58u
+XRLPA  VCC    OUTP   0      rppd w=10u l=3.58u
+XRLPB  VCC    OUTP   0      rppd w=10u l=3.58u
+XRLNA  VCC    OUTN   0      rppd w=10u l=3.58u
+XRLNB  VCC    OUTN   0      rppd w=10u l=3.58u
 CMP    OUTP   0      {cmod}
 CMN    OUTN   0      {cmod}
 
@@ -61,7 +63,7 @@ print vbc_q_mv
 print xi
 print modulation
 
-* Settle 20 periods, past the thermal time constant of the Nx=10 devices,
+* Settle 20 periods, past the thermal time constant of the Nx=8 devices,
 * then the two analysis windows of 4 periods each.
 let tstep = 1 / (500 * frequency)
 let tstop = 28 / frequency

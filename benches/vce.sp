@@ -12,6 +12,10 @@ KETLD collector-emitter stress at full swing
 VCC    VCC    0      {vdd}
 
 .csparam tstop={44*tsym}
+
+* The run goes 10 ps past the pattern's last corner, where a step at the
+* very end stalled the solver at ss_hot.
+.csparam tend={44*tsym+10p}
 .csparam tfrom={4*tsym}
 
 .control
@@ -25,7 +29,7 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 foreach trim 0 16 31
   alterparam code=$trim
   reset
-  tran 1p $&tstop 0 1p
+  tran 1p $&tend 0 1p
 
   * Q1 to Q6
   let core = vector(6)

@@ -56,7 +56,7 @@ XREP10 S10 PT   VEE  rppd w=5u l=0.693u
 * The lane's peaking sits here, where the modulation is about 15 %. A
 * capacitor across RE would strip the transconductor's degeneration on
 * the edges, where its current swings furthest.
-XCP   S9   S10  cap_cmim w=7.5u l=7.5u
+XCP   S9   S10  cap_cmim w=8u l=8u
 
 * 10 mA tail, cascoded
 XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=10

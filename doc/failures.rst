@@ -170,3 +170,57 @@ bench reads a level RLM of 0.966 to 0.969 at ss_hot, 0.972 at ss_cold,
 of 1.596 V to 1.736 V, and the ac bench reads 18.3 GHz at ss_hot
 (``signoff sim signoff/ketld.toml pam4 --corner C`` and ``ac --corner
 ss_hot``). Power rose from 182.6 mW to 193.8 mW at tt.
+
+11 The doubler alone has no dip at the cancellation condition
+=============================================================
+
+This is the second recorded attempt at trim authority. ``make doubler`` at
+commit 0df0372 drives Q3 and Q4, as drawn then (two Nx=10 devices a side),
+from bench sources. Each emitter takes 14 mA plus a 1 GHz current that gives
+1.5 Vppd on the 50 ohm rppd loads with 100 fF, and each base sits at the
+output's DC level with an antiphase voltage. The drive ratio
+xi I_E v_sig / (I_sig V_T) is stepped from 0 until Q3 passes 1.5 V. The
+table below gives the doubler's own HD3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio 0 (cascode)
+     - Ratio 1 (the paper's condition)
+     - Deepest point
+     - Base drive there, a side
+   * - tt
+     - -73.9 dBc
+     - -74.7 dBc
+     - -103.3 dBc at ratio 52
+     - 721 mV
+   * - ss_cold
+     - -74.7 dBc
+     - -75.3 dBc
+     - -104.4 dBc at ratio 62
+     - 718 mV
+   * - ss_hot
+     - -66.0 dBc
+     - -66.9 dBc
+     - -97.1 dBc at ratio 43
+     - 649 mV
+
+At the condition of the BVD linearity paper, section II, HD3 is only 0.6 dB
+to 1.0 dB below the cascode point. A notch appears only when the base swings
+about 1.8 times as far as the output, three times the DAC's drive at code 31,
+and in the lane that drive would saturate Q1. The doubler's own HD3 is 22 dB
+to 31 dB below the lane's, so it has little to cancel. No fix was found.
+
+12 The sweep on the changed lane still shows no authority
+=========================================================
+
+This is the third recorded attempt. ``make sweep`` at commit d87c9e8 (the
+lane of note 10, core on its schematic) gives the best HD3 at code 1 at
+every corner, only 0.01 dB to 0.03 dB below code 0, while code 31 is 0.9 dB
+to 2.0 dB worse (tt -49.25 dBc at code 1 and -48.31 dBc at code 31,
+ss_cold -49.42 dBc and -48.34 dBc, ss_hot -48.87 dBc and -46.85 dBc). The
+criterion asks for a dip of 10 dB inside codes 4 to 27. With notes 1 and 11
+this makes three attempts, and the finding stands as out of reach on this
+kit's models. The code's measured effect is to set the share of the swing
+between Q1 and Q3 and to cost HD3 at high codes.
