@@ -21,6 +21,15 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 + v(xdut.xpre.e7) v(xdut.xpre.e8) v(xdut.xpre.pcn) v(xdut.xpre.pcp)
 + v(xdut.xpre.s9) v(xdut.xpre.s10) v(xdut.xpre.c11) v(xdut.xpre.c12)
 + v(xdut.gmp) v(xdut.gmn)
++ v(xdut.nb) v(xdut.tail) v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.ch)
++ v(xdut.xbias.cht) v(xdut.xbias.nbt) v(xdut.xbias.di) v(xdut.xbias.ei)
++ v(xdut.xbias.d0) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.d3) v(xdut.xbias.d4)
++ v(xdut.xbias.es0) v(xdut.xbias.es1) v(xdut.xbias.es2) v(xdut.xbias.es3)
++ v(xdut.xbias.es4a) v(xdut.xbias.es4b)
++ v(xdut.xbias.et0) v(xdut.xbias.et1) v(xdut.xbias.et2) v(xdut.xbias.et3)
++ v(xdut.xbias.et4) v(xdut.xbias.et5) v(xdut.xbias.et6) v(xdut.xbias.et7)
++ v(xdut.xbias.et8) v(xdut.xbias.et9) v(xdut.xbias.et10) v(xdut.xbias.et11)
++ v(xdut.xbias.et12) v(xdut.xbias.et13)
 
 foreach trim 0 16 31
   alterparam code=$trim
@@ -71,10 +80,49 @@ foreach trim 0 16 31
   let front[5] = vq12
   let vce_front_v = vecmax(front)
 
+  * reference and beta helpers
+  let bias = vector(24)
+  let qr = v(xdut.xbias.cr)-v(xdut.xbias.er)
+  meas tran vqr max qr from=$&tfrom to=$&tstop
+  let qh = v(xdut.xbias.ch)-v(xdut.nb)
+  meas tran vqh max qh from=$&tfrom to=$&tstop
+  let qht = v(xdut.xbias.cht)-v(xdut.xbias.nbt)
+  meas tran vqht max qht from=$&tfrom to=$&tstop
+  let bias[0] = vqr
+  let bias[1] = vqh
+  let bias[2] = vqht
+
+  * DAC sources, I_0 and bits 0 to 4
+  let qi = v(xdut.xbias.di)-v(xdut.xbias.ei)
+  meas tran vqi max qi from=$&tfrom to=$&tstop
+  let bias[3] = vqi
+  let slot = 4
+  foreach bit 0 1 2 3
+    let qs = v(xdut.xbias.d$bit)-v(xdut.xbias.es$bit)
+    meas tran vqs max qs from=$&tfrom to=$&tstop
+    let bias[slot] = vqs
+    let slot = slot + 1
+  end
+  foreach half a b
+    let qs = v(xdut.xbias.d4)-v(xdut.xbias.es4$half)
+    meas tran vqs max qs from=$&tfrom to=$&tstop
+    let bias[slot] = vqs
+    let slot = slot + 1
+  end
+
+  * tail sinks
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let qt = v(xdut.tail)-v(xdut.xbias.et$unit)
+    meas tran vqt max qt from=$&tfrom to=$&tstop
+    let bias[slot] = vqt
+    let slot = slot + 1
+  end
+  let vce_bias_v = vecmax(bias)
+
   * output swing at this code, peak to peak
   let vdiff = v(outp) - v(outn)
   meas tran outer_ppd pp vdiff from=$&tfrom to=$&tstop
-  print vce_max_v vce_front_v outer_ppd
+  print vce_max_v vce_front_v vce_bias_v outer_ppd
 end
 .endc
 

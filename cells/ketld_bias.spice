@@ -9,11 +9,18 @@
 * ------------------------------------------------------------------------------
 * Every sink in the lane is an npn13G2 at 0.2 mA per Nx with 50 mV across
 * its emitter resistor, so the ratios are set by Nx and by like resistors.
-XQR    IREF   NB     ER     VEE  npn13G2 Nx=1
-XRER   ER     VEE    VEE  rppd w=2u l=1.65u
+* XQR itself carries about 192 uA, because the two helpers' base currents
+* leave the pin, so its emitter resistor is 13 % longer than a unit's to
+* set the unit back at 200 uA.
+XQR    CR     NB     ER     VEE  npn13G2 Nx=1
+XRER   ER     VEE    VEE  rppd w=2u l=1.87u
+
+* 2.2 kohm drops 0.42 V and holds XQR near 1.25 V, where the IREF pin
+* (two VBE) would put it at 1.73 V
+XRCR   IREF   CR     VEE  rppd w=1u l=8.3u
 
 * beta helper for the front-end and DAC sinks, about 35 uA of base current
-XQH    VCC    IREF   NB     VEE  npn13G2 Nx=1
+XQH    CH     IREF   NB     VEE  npn13G2 Nx=1
 
 * The helper loop has its pole at NB, where the sink bases sit, and an
 * integrator at IREF. Without CI the loop rings up at about 2.4 GHz.
@@ -22,11 +29,22 @@ XQH    VCC    IREF   NB     VEE  npn13G2 Nx=1
 XRNB   NB     VEE    VEE  rppd w=1u l=4.35u
 XCI    IREF   VEE    cap_cmim w=52u l=52u
 
-* The tail sink has a base line of its own, from a 4 mA follower. Its
+* 1.2 times RNB, so the helper's own current drops about 1.1 V and XQH sits
+* near 1.2 V at 3.15 V and 0.8 V at 2.85 V. Keep this drop: at 2.3 V the
+* helpers' avalanche current leaves their bases into IREF and raises every
+* sink by up to 20 %.
+XRCH   VCC    CH     VEE  rppd w=1u l=5.2u
+
+* The tail sink has a base line of its own, from a 3.8 mA follower. Its
 * collector rides the supply ripple with the core, and its base-collector
 * capacitance would otherwise put that ripple on every other sink.
-XQHT   VCC    IREF   NBT    VEE  npn13G2 Nx=4
-XRNBT  NBT    VEE    VEE  rppd w=10u l=8.0u
+XQHT   CHT    IREF   NBT    VEE  npn13G2 Nx=4
+XRNBT  NBT    VEE    VEE  rppd w=10u l=8.5u
+
+* RNBT puts NBT 10 mV under NB, so each tail unit carries 9 DAC units.
+* XRCHT is 1.2 times RNBT, the same drop as XRCH, for XQHT near 1.25 V at
+* 3.15 V and 0.9 V at 2.85 V.
+XRCHT  VCC    CHT    VEE  rppd w=10u l=10.2u
 
 * 38 pF holds NBT through the ripple, which the follower alone passes at 38 mV/V.
 XCNBT  NBT    VEE    cap_cmim w=160u l=160u
@@ -40,7 +58,7 @@ XCN    NCAS   VEE    cap_cmim w=40u l=40u
 * ------------------------------------------------------------------------------
 * Transconductor tail
 * ------------------------------------------------------------------------------
-* 28 mA down to 0.26 V of headroom. An npn keeps its output conductance and
+* 25 mA down to 0.24 V of headroom. An npn keeps its output conductance and
 * its collector capacitance low there, where an hv nmos sat at the edge of
 * triode with picofarads on the node and let supply ripple through.
 XQT0   TAIL   NBT     ET0    VEE  npn13G2 Nx=10
