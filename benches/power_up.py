@@ -19,10 +19,12 @@ from ketld import rawfile  # noqa: E402
 # ------------------------------------------------------------------------------
 # Stimulus and limits
 # ------------------------------------------------------------------------------
-RAMP = 200e-9
-SECOND = 1e-6
-STOP = 2e-6
+# ramps, the second 1 us after the first
+RAMP  = 200e-9
+DELAY = 1e-6
+STOP  = 2e-6
 
+# the lane's own VCE rule, and the sg13_hv_nmos card's VDS and VGD limit
 VCE_LIMIT = 1.5
 MOS_LIMIT = 3.0
 
@@ -128,7 +130,7 @@ def ramp(start, level):
 def run_case(folder, order, trim, devices, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     nodes = sorted({term for _, _, terms in devices for term in terms if term != "0"})
-    vcc_start, iref_start = (0.0, SECOND) if order == "vcc_first" else (SECOND, 0.0)
+    vcc_start, iref_start = (0.0, DELAY) if order == "vcc_first" else (DELAY, 0.0)
     deck = DECK.format(order=order.replace("_", " "), trim=trim, header=header, netlist=netlist, root=ROOT,
                        vcc_ramp=ramp(vcc_start, "{vdd}"), iref_ramp=ramp(iref_start, "{iref}"),
                        trim_lines=TRIM_SET if trim == "set" else "",
