@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 OPTIONS_vce  := --at vdd=3.15
 OPTIONS_psrr := --samples 0
 
-.PHONY: all setup test patterns layout plot signoff sweep crossed doubler clean
+.PHONY: all setup test patterns layout plot signoff sweep crossed doubler power_up kicked clean
 
 all: test signoff
 
@@ -91,6 +91,20 @@ build/doubler/%.log:
 	@echo "doubler $*"
 	@signoff sim benches/doubler.toml doubler --corner $* --out build/doubler/$* > $@ 2>&1; \
 	  echo $$? > build/doubler/$*.status
+
+# VCC before IREF and after it, at 3.15 V, under a minute a corner
+power_up: setup layout
+	@mkdir -p build; rm -rf build/power_up
+	@for corner in ff_cold ss_hot; do \
+	  signoff sim signoff/ketld.toml power_up --corner $$corner --at vdd=3.15 --out build/power_up/$$corner > build/power_up_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/record.py power_up build/power_up/ff_cold build/power_up/ss_hot
+
+# kicks into the followers and the bias lines at ff_cold, about 3 minutes
+kicked: setup layout
+	@mkdir -p build; rm -rf build/kicked
+	-signoff sim signoff/ketld.toml kicked --corner ff_cold --out build/kicked/ff_cold > build/kicked_ff_cold.log 2>&1
+	$(PYTHON) benches/record.py kicked build/kicked/ff_cold
 
 clean:
 	rm -rf build
