@@ -93,8 +93,9 @@ yet is marked so and stands in ``signoff/pending``.
    * - R10
      - The bandwidth budget used typical poles and gives 11 GHz at ss_hot.
      - moderate
-     - Emitter peaking set at ss_hot; overshoot printed.
-     - row bw (schematic); ``overshoot_pct`` of the pam4 bench
+     - Peaking set at ss_hot, first across RE and since V1 across the
+       pre-driver emitters, and its overshoot printed.
+     - row bw (extracted core); ``overshoot_pct`` of the pam4 bench
    * - R11
      - R_B of 260 ohm puts a 12 GHz pole at B3, and the base drive lags.
      - moderate
@@ -109,7 +110,8 @@ yet is marked so and stands in ``signoff/pending``.
    * - R13
      - RE of 10 ohm gives a core gain near 3.7, not 4.
      - moderate
-     - RE of 7 ohm, rppd like the loads.
+     - RE of 7 ohm, rppd like the loads. Since V1 it is 10 ohm again, on
+       16 mA tails, and the pre-driver gives the gain.
      - ac bench, figure ``gain_db``
    * - R14
      - Every level follows VCC, so sink conductance mismatch sets the supply
@@ -122,7 +124,8 @@ yet is marked so and stands in ``signoff/pending``.
      - A configuration of kind models runs no DRC or LVS.
      - moderate
      - The drawn core gets its own configuration of kind analog.
-     - not built yet (pending row ``layout``)
+     - signoff/ketld_core.toml (DRC, LVS, extraction, row core_out_ff and
+       the planted layout fault)
    * - R16
      - Without cascodes the DAC switches move B3 by about 30 mV from code 0
        to code 31.
@@ -170,8 +173,9 @@ listed below in the same form.
      - The rsil terminations run from 39 ohm to 67 ohm, so the swing spreads
        by 10 % over the corners and ss_hot runs hottest in RLM.
      - serious
-     - rppd terminations (45 ohm to 55 ohm), swing 1.60 V to 1.74 V over the
-       locked corners.
+     - rppd terminations (45 ohm to 55 ohm), swing 1.58 V to 1.77 V over the
+       locked corners. One crossed corner still reads 1.33 V (design
+       failures, section 13).
      - rows swing, swing_tt and rlm_lane; ``make crossed``
    * - V3
      - An agreement window of 0.01 between model and transistors uses up
@@ -185,8 +189,11 @@ listed below in the same form.
      - The reference device and the two helper followers of ketld_bias run
        at 1.70 V to 2.27 V at 3.15 V.
      - serious
-     - BIAS_FIX
-     - BIAS_COVER
+     - Resistors in the three collectors hold them at 1.31 V or less, and
+       the avalanche that raised every sink with VCC is gone (design
+       failures, section 16).
+     - row vce_bias (vce bench, ``vce_bias_v``, every HBT of ketld_bias at
+       3.15 V)
    * - V5
      - The 32-code sweep moves HD3 by under 0.6 dB, best at code 0.
      - moderate
@@ -197,13 +204,16 @@ listed below in the same form.
      - The tail sink runs at the knee of the npn at ss_cold.
      - moderate
      - Measured, not moved. The part of the tail current that follows the
-       ripple is 0.30 % at ss_cold, with 0.25 V across the sink.
+       ripple is 0.27 % at ss_cold, with 0.17 V across the sink.
      - pam4 figures ``tail_dip_pct`` and ``tail_vce_min_v``
    * - V7
      - The HBT self-heating limiter receives NaN at ss_cold.
      - moderate
-     - NAN_FIX
-     - NAN_COVER
+     - Found in the operating point's first Newton steps and in the DC
+       sweep, never in a transient step. No figure depends on it, so the
+       cells are unchanged (design failures, section 15).
+     - reruns from nodesets that print no NaN and match the trim bench's
+       figures
    * - V8
      - Without edge current from the emitter peaking, ss_hot is held to the
        output pole.
@@ -228,7 +238,8 @@ listed below in the same form.
 3 Changes found in design
 =========================
 
-Three changes go beyond the plan, and each was simulated before it was kept.
+The changes below go beyond the plan, and each was simulated before it was
+kept.
 
 The tail sink was planned as an hv nmos with a VDSAT below 0.15 V. At 0.26 V
 to 0.56 V of headroom that device sits at the edge of triode, with about
@@ -248,3 +259,16 @@ The front-end followers and the pre-driver pair are split into Nx=1 devices,
 and Q1 and Q2 into four Nx=5 devices a side. The kit draws one 10 % area
 factor for each HBT instance whatever its size, and these are the devices
 whose offsets the supply ripple reaches.
+
+The second lane answers V1 and V2. The capacitor across RE is gone, and the
+peaking is a 96 fF capacitor across the pre-driver emitters. RE is 10 ohm on
+tails of 16 mA a side, the input terminations are rppd, the pre-driver drop
+is 0.57 V and Q3 and Q4 are Nx=8. Power at tt rose from 182.6 mW to
+191.9 mW. The output's DC level is now VCC - 0.80 V, 0.1 V below B3.
+
+The core is drawn with Q5 and Q6 as four devices a side and every resistor
+as two parallel segments a side, and every bench simulates its extracted
+netlist. The bias cell's reference and helpers carry collector resistors,
+the reference's emitter resistor is 13 % longer, and the tail's follower
+runs at the density of the sinks' helper, so every tail device carries ten
+DAC units.

@@ -162,14 +162,13 @@ A DC sweep at the four PAM4 levels showed that the transconductor also lost
 most of the static linearity (0.999 at GM, 0.954 in its current), because RE
 of 7 ohm on 14 mA is under four thermal voltages. The fix keeps it
 degenerated at every frequency. RE is 10 ohm on 16 mA tails, the peaking is
-an 84 fF capacitor across the pre-driver emitters, whose modulation is about
+a 96 fF capacitor across the pre-driver emitters, whose modulation is about
 15 %, the terminations are rppd, R_P drops 0.57 V, Q3 and Q4 are Nx=8 and
-the GM cascodes are a third of their old width. At commit 065a333 the pam4
-bench reads a level RLM of 0.966 to 0.969 at ss_hot, 0.972 at ss_cold,
-0.979 at tt and 0.984 at ff_cold over codes 0, 16 and 31, with outer swings
-of 1.596 V to 1.736 V, and the ac bench reads 18.3 GHz at ss_hot
-(``signoff sim signoff/ketld.toml pam4 --corner C`` and ``ac --corner
-ss_hot``). Power rose from 182.6 mW to 193.8 mW at tt.
+the GM cascodes are a third of their old width. The sign-off run of commit
+cb24dd0, with the core extracted and the bias cell of note 16, reads a level
+RLM of 0.963 at ss_hot, 0.972 at ss_cold, 0.977 at tt and 0.978 at ff_cold
+over codes 0, 16 and 31, outer swings of 1.579 V to 1.767 V and 17.2 GHz at
+ss_hot. Power rose from 182.6 mW to 191.9 mW at tt.
 
 11 The doubler alone has no dip at the cancellation condition
 =============================================================
@@ -224,3 +223,103 @@ criterion asks for a dip of 10 dB inside codes 4 to 27. With notes 1 and 11
 this makes three attempts, and the finding stands as out of reach on this
 kit's models. The code's measured effect is to set the share of the swing
 between Q1 and Q3 and to cost HD3 at high codes.
+
+13 The swing misses 1.5 V at one crossed corner
+===============================================
+
+``make crossed`` runs each block's shortest bench at four crossings of
+process, supply, temperature and passives that the locked corners do not
+hold (doc/results/crossed_corners.csv). On the lane of note 10 (commit
+d87c9e8, core on its schematic) every limited figure is met except the
+swing at res_bcs_hbt_wcs (passives at bcs, HBTs at wcs, 0 C, 2.85 V), which
+reads 1.330 V to 1.369 V over codes 0, 16 and 31. Level RLM is 0.971 or
+better at every crossing. The locked corners move the passives and the HBTs
+together, so their effects on the gain partly cancel. Crossed, they add. The
+terminations at 45 ohm put 0.381 V on the pins, and the slow HBTs' emitter
+and base resistance take a larger share of RE and RE_P, so the gain from
+the pins falls by 1.0 dB against tt. Trial ac runs at that crossing on
+uncommitted variants showed that larger Q1 (Nx=7) or pre-driver devices
+(Nx=2) raise the gain there by 0.4 dB and 0.8 dB, but the gain at every
+other corner rises with it, and the swing at res_wcs_hbt_bcs is already
+1.98 V. No fix is in. The case is listed in ``signoff/pending``.
+
+14 Output wiring of the first drawn core
+========================================
+
+A first draft of the layout script joined each side's doubler collectors
+with 1 um Metal4 straps laid side by side over the collector plates of both
+sides. Extraction gave 45.9 fF of wiring at OUTP, 14.9 fF of it to OUTN, and
+the core's bandwidth at ss_hot (``signoff sim signoff/ketld_core.toml
+core_ac --corner ss_hot``, core of commit ca8ab29) fell from 24.75 GHz on the
+schematic to 20.36 GHz. OUTN is now joined over its own columns, OUTP
+crosses over the load bodies, the collector straps are 0.5 um, and the
+collector plates start 1.5 um above the emitter line. OUTP then carried
+29.4 fF (1.2 fF to OUTN). The same draft's via arrays failed the rules for
+arrays larger than three by three (V1.b1 to V3.b1), and their rows are now
+0.29 um apart.
+
+15 The self-heating limiter reported NaN
+========================================
+
+Every trim tone run and the static transfer at ss_cold printed "The
+temperature limiting function received NaN". The message comes from
+ngspice's limiter on the npn13G2 thermal node, prints once for each ngspice
+process and names no device. It is not particular to ss_cold, since an
+operating point of the lane prints it at every corner.
+
+The NaN exists before the thermal model reads it. In trial runs with
+self-heating switched off in all 79 HBTs, the operating point's direct
+Newton iteration still failed with every node voltage NaN. With the 26
+sg13_hv_nmos devices replaced by resistors, it converged by plain Newton and
+printed nothing, and any one of the cascodes XMC0, XMC7, XMC8 or XMC9
+brought the NaN back. It happens at two moments, never in a transient step:
+the operating point's Newton iteration from the all-zero guess, before gmin
+stepping recovers it, and the static transfer's DC sweep after its first
+point, where it comes from the HBT thermal nodes.
+
+No figure depends on it. From the decks of ``signoff sim signoff/ketld.toml
+trim --corner ss_cold`` at commit ca8ab29, the code 0 tone was rerun from a
+nodeset of its own operating point. It printed no message, and its HD3
+(-43.4121 dBc) and THD (0.67573 %) matched the bench run exactly. Each of 12
+input levels of the static transfer, solved alone from a nodeset, matched
+the sweep within 2.0 uV. No cell or bench was changed, and self-heating
+stays on.
+
+16 The bias cell's HBTs ran above vce_max and set the bias by avalanche
+=======================================================================
+
+At 3.15 V the reference XQR sat at 1.70 V to 1.73 V and the helpers XQH and
+XQHT at 2.24 V to 2.31 V, because their collectors were on the IREF pin and
+on VCC. At that voltage avalanche reversed the helpers' base current. At tt
+and 3.15 V 41 uA flowed into IREF and XQR carried 241 uA, so every sink
+rose with VCC (the DAC unit was 190 uA at ss_cold and 2.85 V and 233 uA at
+ff_cold and 3.15 V). Resistors in the three collectors now hold them at or
+below about 1.35 V (row vce_bias). The reference's emitter resistor is 13 %
+longer, which sets the unit at 200 uA at every supply, and RNBT runs the
+tail's follower at the density of the sinks' helper, so each tail device
+carries ten units. The tail currents at ff_cold that the first lane ran on
+were therefore about 12 % above their design value.
+
+17 HBTs pass 1.5 V during power-up
+==================================
+
+``make power_up`` ramps VCC and IREF in 200 ns, 1 us apart, in both orders,
+at ff_cold and ss_hot and 3.15 V, with the trim pins open and at code 31
+(doc/results/power_up.csv). Every MOSFET stays within the card's 3.0 V, but
+several HBTs pass 1.5 V. XQH and XQHT sit at the full 3.15 V when VCC is up
+and IREF is absent, with their bases open on the IREF pin, where open-base
+breakdown applies. The tail sinks reach about 2.4 V to 2.6 V while IREF
+ramps with VCC already up (their bases are held by RNBT, so BVCES applies).
+XQR and Q9 and Q10 pass 1.5 V briefly while VCC ramps after IREF. The
+first lane's cells give the same failures. A hold-down on the IREF pin
+would cost reference accuracy, and a cascode on the helpers' collectors
+needs a bias of its own. No fix is in, and the case is listed in
+``signoff/pending``.
+
+18 The vce bench stalled at its last time step
+==============================================
+
+After the lane of note 10, the vce bench at ss_hot and 3.15 V stopped with
+"Timestep too small" at exactly its stop time, on the Q7 sink, at every
+code. The outer pattern's last corner sat at the stop time. The run now goes
+10 ps past it, and the windows are unchanged.
