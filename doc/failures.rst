@@ -174,12 +174,12 @@ ss_hot. Power rose from 182.6 mW to 191.9 mW at tt.
 =============================================================
 
 This is the second recorded attempt at trim authority. ``make doubler`` at
-commit 0df0372 drives Q3 and Q4, as drawn then (two Nx=10 devices a side),
-from bench sources. Each emitter takes 14 mA plus a 1 GHz current that gives
+commit 0759e26 drives Q3 and Q4 as drawn (two Nx=8 devices a side) from
+bench sources. Each emitter takes 16 mA plus a 1 GHz current that gives
 1.5 Vppd on the 50 ohm rppd loads with 100 fF, and each base sits at the
 output's DC level with an antiphase voltage. The drive ratio
 xi I_E v_sig / (I_sig V_T) is stepped from 0 until Q3 passes 1.5 V. The
-table below gives the doubler's own HD3.
+table below gives the doubler's own HD3 (doc/results/doubler_hd3.csv).
 
 .. list-table::
    :header-rows: 1
@@ -190,26 +190,28 @@ table below gives the doubler's own HD3.
      - Deepest point
      - Base drive there, a side
    * - tt
-     - -73.9 dBc
-     - -74.7 dBc
-     - -103.3 dBc at ratio 52
-     - 721 mV
+     - -75.0 dBc
+     - -75.8 dBc
+     - -106.6 dBc at ratio 56
+     - 681 mV
    * - ss_cold
-     - -74.7 dBc
-     - -75.3 dBc
-     - -104.4 dBc at ratio 62
-     - 718 mV
+     - -75.7 dBc
+     - -76.3 dBc
+     - -106.6 dBc at ratio 67
+     - 681 mV
    * - ss_hot
-     - -66.0 dBc
-     - -66.9 dBc
-     - -97.1 dBc at ratio 43
-     - 649 mV
+     - -66.4 dBc
+     - -67.2 dBc
+     - -100.5 dBc at ratio 47
+     - 621 mV
 
 At the condition of the BVD linearity paper, section II, HD3 is only 0.6 dB
-to 1.0 dB below the cascode point. A notch appears only when the base swings
-about 1.8 times as far as the output, three times the DAC's drive at code 31,
-and in the lane that drive would saturate Q1. The doubler's own HD3 is 22 dB
-to 31 dB below the lane's, so it has little to cancel. No fix was found.
+to 0.8 dB below the cascode point. A notch appears only when the base swings
+further than the output, well beyond the DAC's drive at code 31, and in the
+lane that drive would saturate Q1. The doubler's own HD3 is about 20 dB to
+30 dB below the lane's, so it has little to cancel. The same run on the
+first lane's doubler (two Nx=10 a side at 14 mA, commit 0df0372) gave the
+same picture. No fix was found.
 
 12 The sweep on the changed lane still shows no authority
 =========================================================
@@ -224,24 +226,31 @@ this makes three attempts, and the finding stands as out of reach on this
 kit's models. The code's measured effect is to set the share of the swing
 between Q1 and Q3 and to cost HD3 at high codes.
 
-13 The swing misses 1.5 V at one crossed corner
-===============================================
+13 Swing and Q9 miss their limits at one crossed corner
+=======================================================
 
 ``make crossed`` runs each block's shortest bench at four crossings of
 process, supply, temperature and passives that the locked corners do not
-hold (doc/results/crossed_corners.csv). On the lane of note 10 (commit
-d87c9e8, core on its schematic) every limited figure is met except the
-swing at res_bcs_hbt_wcs (passives at bcs, HBTs at wcs, 0 C, 2.85 V), which
-reads 1.330 V to 1.369 V over codes 0, 16 and 31. Level RLM is 0.971 or
-better at every crossing. The locked corners move the passives and the HBTs
-together, so their effects on the gain partly cancel. Crossed, they add. The
-terminations at 45 ohm put 0.381 V on the pins, and the slow HBTs' emitter
-and base resistance take a larger share of RE and RE_P, so the gain from
-the pins falls by 1.0 dB against tt. Trial ac runs at that crossing on
-uncommitted variants showed that larger Q1 (Nx=7) or pre-driver devices
-(Nx=2) raise the gain there by 0.4 dB and 0.8 dB, but the gain at every
-other corner rises with it, and the swing at res_wcs_hbt_bcs is already
-1.98 V. No fix is in. The case is listed in ``signoff/pending``.
+hold (doc/results/crossed_corners.csv, commit aeccab3, core extracted).
+Every limited figure is met except two at res_bcs_hbt_wcs (passives at bcs,
+HBTs at wcs, 0 C, 2.85 V). The swing reads 1.366 V to 1.409 V over codes 0,
+16 and 31, and at 3.15 V the pre-driver's Q9 peaks at 1.527 V. Level RLM is
+0.964 or better at every crossing.
+
+The locked corners move the passives and the HBTs together, so their
+effects partly cancel. Crossed, they add. The terminations at 45 ohm put
+0.381 V on the pins, and the slow HBTs' emitter and base resistance take a
+larger share of RE and RE_P, so the gain from the pins falls by 1.0 dB
+against tt. The sinks are set by the external IREF, so R_P at its low corner
+drops 10 % less, and Q9's collector rises while its emitter sits two cold
+VBE below VCC.
+
+Trial runs on uncommitted variants showed no fix that holds the locked
+corners. Larger Q1 (Nx=7) or pre-driver devices (Nx=2) raise the gain at
+the crossing by 0.4 dB and 0.8 dB, but at every other corner too, and
+res_wcs_hbt_bcs already swings 1.95 V. An R_P of 120 ohm (a 0.60 V drop)
+brought Q9 to 1.505 V and the swing to 1.411 V there, but took the tail
+sink at ss_cold to 0.14 V. Both cases are listed in ``signoff/pending``.
 
 14 Output wiring of the first drawn core
 ========================================
