@@ -136,9 +136,9 @@ yet is marked so and stands in ``signoff/pending``.
      - Each corner is trimmed afresh, while a shipped part keeps one code
        from 0 to 85 C.
      - moderate
-     - Already met for THD. The sweep shows HD3 within 1 dB over all codes
-       at ss_cold and ss_hot, so a code trimmed at either temperature holds
-       at the other. RLM at one code waits for the model.
+     - Already met for THD. The sweep puts the best code at 1 at tt,
+       ss_cold and ss_hot, so a code trimmed at either temperature holds at
+       the other. RLM at one code waits for the model.
      - ``make sweep``; row rlm not built yet
    * - S2
      - Swing is judged at code 16, not at the code that ships, and the cubic

@@ -216,15 +216,17 @@ same picture. No fix was found.
 12 The sweep on the changed lane still shows no authority
 =========================================================
 
-This is the third recorded attempt. ``make sweep`` at commit d87c9e8 (the
-lane of note 10, core on its schematic) gives the best HD3 at code 1 at
-every corner, only 0.01 dB to 0.03 dB below code 0, while code 31 is 0.9 dB
-to 2.0 dB worse (tt -49.25 dBc at code 1 and -48.31 dBc at code 31,
-ss_cold -49.42 dBc and -48.34 dBc, ss_hot -48.87 dBc and -46.85 dBc). The
-criterion asks for a dip of 10 dB inside codes 4 to 27. With notes 1 and 11
-this makes three attempts, and the finding stands as out of reach on this
-kit's models. The code's measured effect is to set the share of the swing
-between Q1 and Q3 and to cost HD3 at high codes.
+This is the third recorded attempt. ``make sweep`` at commit 712f466 (the
+lane of notes 10 and 16 with the core extracted) gives the best HD3 at
+code 1 at every corner, only 0.01 dB to 0.02 dB below code 0, while code 31
+is 1.0 dB to 1.9 dB worse (tt -50.31 dBc at code 1 and -49.31 dBc at code
+31, ss_cold -53.98 dBc and -52.17 dBc, ss_hot -50.37 dBc and -48.51 dBc).
+The same sweep on the core's schematic before the bias cell changed
+(commit d87c9e8) gave the same shape. The criterion asks for a dip of 10 dB
+inside codes 4 to 27. With notes 1 and 11 this makes three attempts, and the
+finding stands as out of reach on this kit's models. The code's measured
+effect is to set the share of the swing between Q1 and Q3 and to cost HD3
+at high codes.
 
 13 Swing and Q9 miss their limits at one crossed corner
 =======================================================

@@ -65,19 +65,23 @@ is not built.
 | vce_bias (own row), peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.311 V | ff_cold | extracted core |
 | core_out_ff (own row, ketld_core configuration), output node with its load | at most 220 fF | 172.8 fF | ss_hot | extracted core |
 
-The lane's figures are from `signoff run signoff/ketld.toml` on commit
-cb24dd0, which ended SIGNOFF OPEN with rlm and model_hd3 pending. The core's
-row is from `signoff run signoff/ketld_core.toml` on commit 4b1ff9f, which
-ended SIGNOFF PASS with DRC clean, LVS matched and the planted layout fault
-caught. CI_RUN_LINE
+The figures are from `.ci/run` on a clean clone of commit 712f466 with an
+empty HOME, which took 8 minutes. `signoff run signoff/ketld.toml` ended
+SIGNOFF OPEN with rlm and model_hd3 pending and the planted output swap
+caught, and `signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with
+DRC clean, LVS matched and the planted layout fault caught. The lane's run
+of commit cb24dd0 gave the same figures.
 
 Beyond the rows, the pam4 bench reads outer swings of 1.58 V (ss_hot) to
 1.77 V (ss_cold), the part of the tail current that follows the supply
 ripple is at most 0.33 %, and the front end (Q7 to Q12) peaks at 1.48 V at
 3.15 V. The recorded runs outside CI are in doc/results: the 32-code HD3
 sweep, the doubler alone against its base drive, the crossed corners, the
-power-up and the kicked transient. Their failures are in the design failure
-notes and in `signoff/pending`.
+power-up and the kicked transient. In the kicked run (`make kicked`, commit
+e7862be) every follower is back within 0.01 % of its level 1 ns after a
+2 mA kick, and NB, NBT and IREF decay without ringing (IREF within 3.7 %
+after 5 ns). The failures of these runs are in the design failure notes and
+in `signoff/pending`.
 
 ## 3 Tools and commands
 
