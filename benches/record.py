@@ -6,10 +6,13 @@
 import csv
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ketld.revision import revision  # noqa: E402
+
 RESULTS = ROOT / "doc" / "results"
 
 KICKED_NODES = ("e7", "e8", "gmp", "gmn", "nb", "nbt", "iref")
@@ -88,8 +91,7 @@ def main():
     if len(sys.argv) < 3 or sys.argv[1] not in READERS:
         raise SystemExit(__doc__)
     name, folders = sys.argv[1], sys.argv[2:]
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
+    commit = revision(ROOT)
 
     # a corner whose run failed stays in the table as a failure
     table, failed = [], []
