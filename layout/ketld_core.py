@@ -320,6 +320,29 @@ def bottom_bus(heads, x0, x1):
     return area
 
 
+# tail bus under a pair's degeneration, emitters down to it and one emitter
+# strap a side; the tongues of a narrow pair also span its resistor pads
+def degenerated_pair(hbts, resistors, pitch, x0, x1, over_pads):
+    tail = bottom_bus([segment.low for column in resistors for segment in column], x0, x1)
+    for column in resistors:
+        for segment in column:
+            segment.low_pad(3)
+
+    tongues = []
+    for column, segments in zip(hbts, resistors):
+        pads = span([segment.high_pad(3) for segment in segments])
+        emitters = span([device.emitter_up(3) for device in column])
+        reach = span([pads, emitters]) if over_pads else emitters
+        tongues.append(draw("Metal3", box(reach.left, pads.bottom, reach.right, emitters.top)))
+
+    centres = [x0 + (column + 0.5) * pitch for column in range(len(ORDER))]
+    y_strap = pads.top + CLEAR
+    y_strap_high = y_strap + STRAP_W + STRAP_GAP
+    join("P", tongues, centres, y_strap, y_strap + STRAP_W)
+    join("N", tongues, centres, y_strap_high, y_strap_high + STRAP_W)
+    return tail, centres
+
+
 def rows_apart(low, high, gap):
     if low + gap > high + 1e-6:
         raise ValueError(f"rows overlap: {low:.3f} + {gap} > {high:.3f}")
@@ -362,24 +385,8 @@ q1_row = hbt_row(Q1_NX, Q1_DEVICES, PITCH, X_MAIN, Y_Q1)
 q3_row = hbt_row(Q3_NX, Q3_DEVICES, PITCH, X_MAIN, Y_Q3)
 load_row = segment_row("rppd", LOAD, PITCH, X_MAIN, Y_LOAD)
 
-# TAIL bus under RE
-tail_bus = bottom_bus([segment.low for column in re_row for segment in column],
-                      X_MAIN, X_MAIN_END)
-for column in re_row:
-    for segment in column:
-        segment.low_pad(3)
-
-# emitters of Q1 and Q2 down to RE
-tongues = []
-for column, segments in zip(q1_row, re_row):
-    pads = span([segment.high_pad(3) for segment in segments])
-    reach = span([device.emitter_up(3) for device in column])
-    tongues.append(draw("Metal3", box(reach.left, pads.bottom, reach.right, reach.top)))
-centres = [X_MAIN + (column + 0.5) * PITCH for column in range(len(ORDER))]
-y_strap = pads.top + CLEAR
-y_strap_high = y_strap + STRAP_W + STRAP_GAP
-join("P", tongues, centres, y_strap, y_strap + STRAP_W)
-join("N", tongues, centres, y_strap_high, y_strap_high + STRAP_W)
+# TAIL bus under RE, emitters of Q1 and Q2 down to it
+tail_bus, centres = degenerated_pair(q1_row, re_row, PITCH, X_MAIN, X_MAIN_END, over_pads=False)
 
 # bases of Q1 and Q2
 x_gmp = X_MAIN - PITCH - LINE_GAP - LINE_W
@@ -433,25 +440,8 @@ rd_row = segment_row("rsil", RD, PITCH_Q5, X_Q5, Y_RD)
 q5_row = hbt_row(Q5_NX, Q5_DEVICES, PITCH_Q5, X_Q5, Y_Q1)
 rb_row = segment_row("rppd", RB, PITCH_Q5, X_Q5, Y_RB)
 
-# BDTAIL bus under RD
-bdtail_bus = bottom_bus([segment.low for column in rd_row for segment in column],
-                        X_Q5, X_Q5_END)
-for column in rd_row:
-    for segment in column:
-        segment.low_pad(3)
-
-# emitters of Q5 and Q6 down to RD
-tongues_q5 = []
-for column, segments in zip(q5_row, rd_row):
-    pads = span([segment.high_pad(3) for segment in segments])
-    emitters = span([device.emitter_up(3) for device in column])
-    reach = span([pads, emitters])
-    tongues_q5.append(draw("Metal3", box(reach.left, pads.bottom, reach.right, emitters.top)))
-centres_q5 = [X_Q5 + (column + 0.5) * PITCH_Q5 for column in range(len(ORDER))]
-y_strap = pads.top + CLEAR
-y_strap_high = y_strap + STRAP_W + STRAP_GAP
-join("P", tongues_q5, centres_q5, y_strap, y_strap + STRAP_W)
-join("N", tongues_q5, centres_q5, y_strap_high, y_strap_high + STRAP_W)
+# BDTAIL bus under RD, emitters of Q5 and Q6 down to it
+bdtail_bus, _ = degenerated_pair(q5_row, rd_row, PITCH_Q5, X_Q5, X_Q5_END, over_pads=True)
 
 # bases of Q5 and Q6
 x_bdp = X_Q5_END + PITCH_Q5 + LINE_GAP
