@@ -33,7 +33,7 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 + v(xdut.xbias.et0) v(xdut.xbias.et1) v(xdut.xbias.et2) v(xdut.xbias.et3)
 + v(xdut.xbias.et4) v(xdut.xbias.et5) v(xdut.xbias.et6) v(xdut.xbias.et7)
 + v(xdut.xbias.et8) v(xdut.xbias.et9) v(xdut.xbias.et10) v(xdut.xbias.et11)
-+ v(xdut.xbias.et12) v(xdut.xbias.et13)
++ v(xdut.xbias.et12) v(xdut.xbias.et13) v(xdut.xbias.et14) v(xdut.xbias.et15)
 
 foreach trim 0 16 31
   alterparam code=$trim
@@ -85,7 +85,7 @@ foreach trim 0 16 31
   let vce_front_v = vecmax(front)
 
   * reference and beta helpers
-  let bias = vector(24)
+  let bias = vector(26)
   let qr = v(xdut.xbias.cr)-v(xdut.xbias.er)
   meas tran vqr max qr from=$&tfrom to=$&tstop
   let qh = v(xdut.xbias.ch)-v(xdut.nb)
@@ -115,7 +115,7 @@ foreach trim 0 16 31
   end
 
   * tail sinks
-  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let qt = v(xdut.tail)-v(xdut.xbias.et$unit)
     meas tran vqt max qt from=$&tfrom to=$&tstop
     let bias[slot] = vqt
