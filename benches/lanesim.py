@@ -52,6 +52,15 @@ write transfer.raw v(outp) v(outn)
 """
 
 
+
+def ngspice(folder, deck, what, timeout=1800):
+    """Runs a deck in folder, keeps its log beside it and raises on any error."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / (pathlib.Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
+        raise RuntimeError(f"ngspice failed on {what}; see {folder}")
+
+
 class Lane:
     """Runs the lane at one corner with a 1 GHz tone scaled to a given output swing."""
 
@@ -79,7 +88,7 @@ class Lane:
         deck = CALIBRATION.format(code=code, header=self.header, netlist=self.netlist, root=ROOT,
                                   limit=0.6, increment=0.01)
         (folder / "transfer.sp").write_text(deck)
-        self._ngspice(folder, "transfer.sp", f"the static transfer at code {code}")
+        ngspice(folder, "transfer.sp", f"the static transfer at code {code}")
         plot = rawfile.read(folder / "transfer.raw")
         emf = plot["v(v-sweep)"].real
         output = (plot["v(outp)"] - plot["v(outn)"]).real
@@ -97,12 +106,6 @@ class Lane:
         self.correction = amplitude * abs(slope) / (self.swing_ppd / 2)
         print(f"* static compression at {self.swing_ppd:g} Vppd: correction {self.correction:.4f}", flush=True)
 
-    def _ngspice(self, folder, deck, what):
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / (pathlib.Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or "rror" in done.stdout + done.stderr:
-            raise RuntimeError(f"ngspice failed on {what}; see {folder}")
-
     def run(self, code):
         """Tone result at a code; raises on any failed simulation or unsettled record."""
         if code in self.results:
@@ -115,7 +118,7 @@ class Lane:
                            correction=f"{self.correction:.6f}", step=f"{period / 500:.4g}",
                            stop=f"{(SETTLE_PERIODS + 2 * WINDOW_PERIODS) * period:.6g}")
         (folder / "tone.sp").write_text(deck)
-        self._ngspice(folder, "tone.sp", f"the tone at code {code}")
+        ngspice(folder, "tone.sp", f"the tone at code {code}")
 
         plot = rawfile.read(folder / "tone.raw")
         time = plot["time"].real

@@ -6,7 +6,6 @@
 import csv
 import os
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -15,6 +14,10 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from ketld import rawfile  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+from lanesim import ngspice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Stimulus and limits
@@ -136,10 +139,7 @@ def run_case(folder, order, trim, devices, header, netlist):
                        trim_lines=TRIM_SET if trim == "set" else "",
                        nodes=" ".join(f"v({node})" for node in nodes), stop=STOP)
     (folder / "power_up.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "power_up.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "power_up.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
-        raise RuntimeError(f"ngspice failed on the power-up run {order}, trim {trim}; see {folder}")
+    ngspice(folder, "power_up.sp", f"the power-up run {order}, trim {trim}", timeout=3600)
 
     plot = rawfile.read(folder / "power_up.raw")
     time = plot["time"].real
