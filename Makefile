@@ -9,6 +9,7 @@ SWEEP   := tt ss_cold ss_hot
 CROSSED := ss_cold_3v15 ff_hot_2v85 res_wcs_hbt_bcs res_bcs_hbt_wcs
 BENCHES := ac bias vce pam4 psrr
 DOUBLER := tt ss_cold ss_hot
+CURVES  := thd_swing/tt pam4/tt ac/tt ac/ss_hot ac/ss_cold ac/ff_cold
 JOBS    ?= 2
 GDS     := build/gds/ketld_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
@@ -17,7 +18,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 OPTIONS_vce  := --at vdd=3.15
 OPTIONS_psrr := --samples 0
 
-.PHONY: all setup test patterns layout plot signoff sweep crossed doubler power_up kicked clean
+.PHONY: all setup test patterns layout plot signoff sweep crossed doubler power_up kicked curves clean
 
 all: test signoff
 
@@ -105,6 +106,19 @@ kicked: setup layout
 	@mkdir -p build; rm -rf build/kicked
 	-signoff sim signoff/ketld.toml kicked --corner ff_cold --out build/kicked/ff_cold > build/kicked_ff_cold.log 2>&1
 	$(PYTHON) benches/record.py kicked build/kicked/ff_cold
+
+# Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
+# runs at a time, about 2 minutes. The longest runs are listed first.
+curves: setup layout
+	rm -rf build/curves
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(CURVES),build/curves/$(run).log)
+	$(PYTHON) benches/curves_report.py build/curves
+
+build/curves/%.log:
+	@mkdir -p $(@D)
+	@echo "curves $*"
+	@signoff sim signoff/ketld.toml $(notdir $(@D)) --corner $(notdir $*) --out build/curves/$* > $@ 2>&1; \
+	  echo $$? > build/curves/$*.status
 
 clean:
 	rm -rf build

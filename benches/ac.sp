@@ -41,6 +41,9 @@ alterparam code=16
 reset
 ac dec 40 100e6 60e9
 
+* response for the recorded curves (make curves)
+write ac.raw v(inp) v(inn) v(outp) v(outn)
+
 * gain from the pins
 let vin     = v(inp) - v(inn)
 let gain    = db((v(outp) - v(outn)) / vin)

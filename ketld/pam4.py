@@ -218,6 +218,34 @@ def overshoot_pct(time, signal, levels, start):
 
 
 # ------------------------------------------------------------------------------
+# Eye
+# ------------------------------------------------------------------------------
+
+def fold(time, signal, baud, delay, first=0, span=2, points=32):
+    """Eye traces of span symbols each, resampled at points a symbol.
+
+    Trace j starts on the boundary before symbol first + span * j, so the
+    centres of its symbols fall at 0.5, 1.5, ... symbols into it. Only traces
+    wholly inside the record are kept. Returns the phase grid (s), which holds
+    both ends, and the traces, one a row.
+    """
+    time, signal = _record(time, signal)
+    if baud <= 0 or span < 1 or points < 2 or first < 0:
+        raise ValueError("baud, span, points or first out of range")
+    interval = 1.0 / baud
+    start = delay + first * interval
+    if start < time[0]:
+        raise ValueError("the first trace starts before the record")
+
+    phase = np.arange(span * points + 1) * (interval / points)
+    count = int(np.floor((time[-1] - start) / (span * interval) + 1e-9))
+    if count < 1:
+        raise ValueError("no whole trace inside the record")
+    origins = start + span * interval * np.arange(count)
+    return phase, np.interp(origins[:, None] + phase[None, :], time, signal)
+
+
+# ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 

@@ -239,3 +239,44 @@ def test_centre_finds_largest_swing(order):
     signal = order * value[index] * (1.0 - 0.5 * ((phase - 0.5 - 9e-12 * BAUD) / 0.5) ** 2)
     found = pam4.centre(time, signal, symbols, BAUD, 0.0, 1.0 / BAUD, first=8)
     assert abs(found - 9e-12) < 0.6e-12
+
+
+# ------------------------------------------------------------------------------
+# Eye
+# ------------------------------------------------------------------------------
+
+def test_fold_centres_hold_the_symbols():
+    symbols = pam4.prbs13q(300)
+    time, signal = waveform(symbols)
+    phase, traces = pam4.fold(time, signal, BAUD, DELAY, first=28, points=32)
+    assert phase.size == 65
+    assert phase[-1] == pytest.approx(2 / BAUD, rel=1e-12)
+
+    # the record ends just short of symbol 299's end, so 135 whole traces
+    assert traces.shape == (135, 65)
+    level = LOW + (HIGH - LOW) * symbols / 3.0
+    np.testing.assert_allclose(traces[:, 16], level[28:298:2], atol=1e-9)
+    np.testing.assert_allclose(traces[:, 48], level[29:299:2], atol=1e-9)
+
+
+def test_fold_traces_join():
+    symbols = pam4.prbs13q(100)
+    time, signal = waveform(symbols)
+    _, traces = pam4.fold(time, signal, BAUD, DELAY, first=3, span=3, points=20)
+    np.testing.assert_allclose(traces[1:, 0], traces[:-1, -1], atol=1e-12)
+
+
+def test_fold_periodic_signal_repeats():
+    # a sine of two symbols' period folds onto one trace
+    time = np.linspace(0.0, 40 / BAUD, 40001)
+    signal = np.sin(np.pi * BAUD * time)
+    phase, traces = pam4.fold(time, signal, BAUD, 0.0, first=4)
+    assert traces.shape == (18, 65)
+    np.testing.assert_allclose(traces, np.tile(np.sin(np.pi * BAUD * phase), (18, 1)), atol=1e-5)
+
+
+@pytest.mark.parametrize("delay, first", [(-1e-12, 0), (0.0, 39)])
+def test_fold_outside_record_raises(delay, first):
+    time = np.linspace(0.0, 40 / BAUD, 4001)
+    with pytest.raises(ValueError):
+        pam4.fold(time, np.zeros_like(time), BAUD, delay, first=first)

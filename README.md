@@ -77,11 +77,11 @@ Beyond the rows, the pam4 bench reads outer swings of 1.58 V (ss_hot) to
 ripple is at most 0.33 %, and the front end (Q7 to Q12) peaks at 1.48 V at
 3.15 V. The recorded runs outside CI are in doc/results: the 32-code HD3
 sweep, the doubler alone against its base drive, the crossed corners, the
-power-up and the kicked transient. In the kicked run (`make kicked`, commit
-e7862be) every follower is back within 0.01 % of its level 1 ns after a
-2 mA kick, and NB, NBT and IREF decay without ringing (IREF within 3.7 %
-after 5 ns). The failures of these runs are in the design failure notes and
-in `signoff/pending`.
+power-up, the kicked transient and the datasheet's typical curves. In the
+kicked run (`make kicked`, commit e7862be) every follower is back within
+0.01 % of its level 1 ns after a 2 mA kick, and NB, NBT and IREF decay
+without ringing (IREF within 3.7 % after 5 ns). The failures of these runs
+are in the design failure notes and in `signoff/pending`.
 
 ## 3 Tools and commands
 
@@ -102,6 +102,7 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make crossed` | each block's shortest bench at four crossed corners (benches/crossed.toml) |
 | `make power_up` | VCC before IREF and after it, at ff_cold and ss_hot and 3.15 V |
 | `make kicked` | current kicks into the followers and the bias lines at ff_cold |
+| `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
 | `make patterns` | rewrites the benches' source patterns from benches/pattern.py |
 
 CI (`.ci/run`) installs the packages, checks that the committed patterns
