@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LANES   := $(filter-out %.limits.toml,$(CONFIGS))
-SWEEP   := tt ss_cold ss_hot
+SWEEP   := tt ss_cold ss_hot ff_cold
 CROSSED := ss_cold_3v15 ff_hot_2v85 res_wcs_hbt_bcs res_bcs_hbt_wcs
 BENCHES := ac bias vce pam4 psrr
 DOUBLER := tt ss_cold ss_hot
@@ -18,7 +18,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 OPTIONS_vce  := --at vdd=3.15
 OPTIONS_psrr := --samples 0
 
-.PHONY: all setup test patterns layout plot signoff sweep crossed doubler power_up kicked curves clean
+.PHONY: all setup test patterns layout model plot signoff sweep crossed doubler power_up kicked curves clean
 
 all: test signoff
 
@@ -44,6 +44,19 @@ $(GDS): layout/ketld_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r layout/ketld_core.py -rd out=$@
 
+# ------------------------------------------------------------------------------
+# Lane model
+# ------------------------------------------------------------------------------
+# The model bench compiles its own copy; this one is for use outside it.
+model: build/model/ketld.osdi
+
+build/model/ketld.osdi: model/ketld.va
+	@mkdir -p $(@D)
+	openvaf model/ketld.va -o $@
+
+# ------------------------------------------------------------------------------
+# Layout drawing
+# ------------------------------------------------------------------------------
 # drawing of the core, generated and committed
 plot: $(GDS)
 	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(GDS) -rd png=doc/ketld_core_layout.png

@@ -1,9 +1,10 @@
 # ==============================================================================
-# lanesim.py : transistor tone runs of the lane for the trim benches
+# lanesim.py : tone and pattern runs of the lane or its model
 # ==============================================================================
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -17,9 +18,7 @@ from ketld import rawfile, tone  # noqa: E402
 SETTLE_PERIODS = 2
 WINDOW_PERIODS = 4
 
-FIXTURE = """.include {header}
-.include {netlist}
-.include {root}/cells/ketld.spice
+FIXTURE = """{top}
 .param code={code}
 .include {root}/benches/lane.inc
 
@@ -53,20 +52,43 @@ write transfer.raw v(outp) v(outn)
 
 
 
+# ngspice goes on after these, so they are taken as failures here
+FAILURE_SIGNS = ("rror", "unrecognized parameter", "checkvalid")
+
+
 def ngspice(folder, deck, what, timeout=1800):
-    """Runs a deck in folder, keeps its log beside it and raises on any error."""
+    """Runs a deck in folder, keeps its log beside it and raises on any error.
+
+    Returns the CPU seconds that the run took.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / (pathlib.Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or any(sign in text for sign in FAILURE_SIGNS):
         raise RuntimeError(f"ngspice failed on {what}; see {folder}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def transistor_top(header, netlist):
+    """Include lines for the transistor lane."""
+    return (f".include {pathlib.Path(header).resolve()}\n.include {pathlib.Path(netlist).resolve()}\n"
+            f".include {ROOT}/cells/ketld.spice")
+
+
+def model_top(header, osdi, subcircuit):
+    """Include lines for the Verilog-A model in place of the top cell."""
+    return (f".control\npre_osdi {pathlib.Path(osdi).resolve()}\n.endc\n"
+            f".include {pathlib.Path(header).resolve()}\n.include {pathlib.Path(subcircuit).resolve()}")
 
 
 class Lane:
     """Runs the lane at one corner with a 1 GHz tone scaled to a given output swing."""
 
-    def __init__(self, folder, header, netlist, frequency, swing_ppd):
+    def __init__(self, folder, top, frequency, swing_ppd):
         self.folder = pathlib.Path(folder)
-        self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+        self.top = top
         self.frequency, self.swing_ppd = float(frequency), float(swing_ppd)
         self.correction = 1.0
         self.results = {}
@@ -74,7 +96,7 @@ class Lane:
     @classmethod
     def from_signoff(cls):
         environment = os.environ
-        return cls(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+        return cls(environment["SIGNOFF_DIR"], transistor_top(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]),
                    environment["SIGNOFF_TONE"], environment["SIGNOFF_VOUT_PPD"])
 
     def calibrate(self, code=16):
@@ -85,14 +107,18 @@ class Lane:
         """
         folder = self.folder / "calibration"
         folder.mkdir(parents=True, exist_ok=True)
-        deck = CALIBRATION.format(code=code, header=self.header, netlist=self.netlist, root=ROOT,
-                                  limit=0.6, increment=0.01)
+        deck = CALIBRATION.format(code=code, top=self.top, root=ROOT, limit=0.6, increment=0.01)
         (folder / "transfer.sp").write_text(deck)
         ngspice(folder, "transfer.sp", f"the static transfer at code {code}")
         plot = rawfile.read(folder / "transfer.raw")
-        emf = plot["v(v-sweep)"].real
-        output = (plot["v(outp)"] - plot["v(outn)"]).real
-        slope = np.polyfit(emf[np.abs(emf) < 0.05], output[np.abs(emf) < 0.05], 1)[0]
+        self.calibrate_from(plot["v(v-sweep)"].real, (plot["v(outp)"] - plot["v(outn)"]).real)
+
+    def calibrate_from(self, emf, output):
+        """Set the EMF correction from a static transfer, output against source EMF."""
+        order = np.argsort(emf)
+        emf, output = np.asarray(emf)[order], np.asarray(output)[order]
+        near = np.abs(emf) <= max(0.05, np.sort(np.abs(emf))[2])
+        slope = np.polyfit(emf[near], output[near], 1)[0]
 
         # EMF whose static fundamental is the wanted swing, then its ratio to the linear estimate
         phase = np.linspace(0.0, 2 * np.pi, 256, endpoint=False)
@@ -101,7 +127,7 @@ class Lane:
             response = np.interp(amplitude * np.sin(phase), emf, output)
             fundamental = abs(2 * np.mean(response * np.sin(phase)))
             amplitude *= (self.swing_ppd / 2) / fundamental
-        if not 0 < amplitude < 0.6:
+        if not 0 < amplitude < emf.max():
             raise RuntimeError(f"calibration needs an EMF of {amplitude:.3f} V, outside the swept range")
         self.correction = amplitude * abs(slope) / (self.swing_ppd / 2)
         print(f"* static compression at {self.swing_ppd:g} Vppd: correction {self.correction:.4f}", flush=True)
@@ -113,7 +139,7 @@ class Lane:
         folder = self.folder / f"code{code:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         period = 1.0 / self.frequency
-        deck = DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT,
+        deck = DECK.format(code=code, top=self.top, root=ROOT,
                            frequency=f"{self.frequency:.6g}", half_swing=f"{self.swing_ppd / 2:.6g}",
                            correction=f"{self.correction:.6f}", step=f"{period / 500:.4g}",
                            stop=f"{(SETTLE_PERIODS + 2 * WINDOW_PERIODS) * period:.6g}")

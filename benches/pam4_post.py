@@ -16,29 +16,36 @@ FIRST = 28
 CODES = (16, 0, 31)
 
 
-def figures(path, baud):
+def figures(path, baud, symbols=None, first=FIRST):
+    """PAM4 figures of one run's raw file, by name; the pattern is PRBS13Q unless given."""
     plot = rawfile.read(path)
     time, output = plot["time"].real, (plot["v(outp)"] - plot["v(outn)"]).real
-    symbols = pam4.prbs13q(SYMBOLS)
+    symbols = pam4.prbs13q(SYMBOLS) if symbols is None else symbols
 
     # The latency is a few tens of ps. A delay a whole symbol off fits the
     # neighbour's level and reads a small swing, so two symbols are searched.
-    delay = pam4.centre(time, output, symbols, baud, 0.0, 2.0 / baud, first=FIRST)
-    levels, residual = pam4.fit_levels(time, output, symbols, baud, delay, first=FIRST)
+    delay = pam4.centre(time, output, symbols, baud, 0.0, 2.0 / baud, first=first)
+    levels, residual = pam4.fit_levels(time, output, symbols, baud, delay, first=first)
     swing = pam4.swing(levels)
 
-    print(f"latency_ps = {delay * 1e12:.3f}")
-    print(f"swing_v = {swing:.5f}")
-    print(f"level_rlm = {pam4.rlm(levels):.5f}")
-    print(f"isi_pct = {100 * residual / abs(swing):.3f}")
-    print(f"overshoot_pct = {pam4.overshoot_pct(time, output, levels, FIRST / baud):.3f}")
+    return {
+        "latency_ps": delay * 1e12,
+        "swing_v": swing,
+        "level_rlm": pam4.rlm(levels),
+        "isi_pct": 100 * residual / abs(swing),
+        "overshoot_pct": pam4.overshoot_pct(time, output, levels, first / baud),
+    }
+
+
+FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "isi_pct": ".3f", "overshoot_pct": ".3f"}
 
 
 def main():
     baud = float(os.environ["SIGNOFF_BAUD"])
     for code in CODES:
         print(f"code = {code}")
-        figures(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"pam4_{code}", baud)
+        for name, value in figures(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"pam4_{code}", baud).items():
+            print(f"{name} = {value:{FORMATS[name]}}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from lanesim import Lane  # noqa: E402
+from lanesim import Lane, transistor_top  # noqa: E402
 
 SWINGS = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
 CODE   = 16
@@ -27,8 +27,9 @@ def main():
     # A lane holds one swing, so each swing gets its own lane, folder and
     # calibration from the static transfer.
     for swing in SWINGS:
-        lane = Lane(folder / f"swing_{label(swing)}", environment["SIGNOFF_HEADER"],
-                    environment["SIGNOFF_NETLIST"], environment["SIGNOFF_TONE"], swing)
+        lane = Lane(folder / f"swing_{label(swing)}",
+                    transistor_top(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]),
+                    environment["SIGNOFF_TONE"], swing)
         lane.calibrate(CODE)
         result = lane.run(CODE)
         lines.append(f"{swing:g},{2 * result.amplitude:.5f},{result.thd_pct:.4f},"

@@ -38,6 +38,25 @@ def prbs13q(count, seed=0x1FFF):
     return gray[2 * pairs[:, 0] + pairs[:, 1]]
 
 
+def de_bruijn(alphabet, length):
+    """De Bruijn sequence B(alphabet, length): every word of that length once, cyclically."""
+    sequence, word = [], [0] * (alphabet * length)
+
+    def extend(t, p):
+        if t > length:
+            if length % p == 0:
+                sequence.extend(word[1:p + 1])
+        else:
+            word[t] = word[t - p]
+            extend(t + 1, p)
+            for symbol in range(word[t - p] + 1, alphabet):
+                word[t] = symbol
+                extend(t + 1, t)
+
+    extend(1, 1)
+    return np.array(sequence, dtype=int)
+
+
 # ------------------------------------------------------------------------------
 # Source
 # ------------------------------------------------------------------------------

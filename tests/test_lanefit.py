@@ -1,0 +1,79 @@
+# ==============================================================================
+# test_lanefit.py : fits of the lane model's parameters
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ketld import lanefit, pam4
+
+FREQUENCY = np.logspace(8, 11, 61)
+
+
+def test_response_of_known_sections():
+    value = lanefit.response([0.0, 1e9], zeros=[1e-12], poles=[2e-12], pairs=[(3e-12, 0.7)])
+    assert value[0] == pytest.approx(1.0)
+    s = 2j * np.pi * 1e9
+    expected = (1 + s * 1e-12) / (1 + s * 2e-12) / (1 + s * 3e-12 / 0.7 + (s * 3e-12) ** 2)
+    assert value[1] == pytest.approx(expected)
+
+
+def test_fit_recovers_zero_and_pairs():
+    measured = 3.0 * lanefit.response(FREQUENCY, zeros=[8e-12], pairs=[(4e-12, 0.6), (2e-12, 0.65)])
+    zeros, poles, pairs, error = lanefit.fit_response(FREQUENCY, measured, zeros=[5e-12],
+                                                      pairs=[(3e-12, 0.5), (1.5e-12, 0.8)])
+    assert error < 1e-6
+    assert poles == ()
+    assert zeros[0] == pytest.approx(8e-12, rel=1e-4)
+    assert sorted(pairs) == [pytest.approx((2e-12, 0.65), rel=1e-4), pytest.approx((4e-12, 0.6), rel=1e-4)]
+
+
+def test_fit_recovers_real_pole():
+    measured = lanefit.response(FREQUENCY, poles=[7e-12])
+    _, poles, _, error = lanefit.fit_response(FREQUENCY, measured, poles=[2e-12])
+    assert error < 1e-6
+    assert poles[0] == pytest.approx(7e-12, rel=1e-5)
+
+
+def test_fit_refuses_bad_input():
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_response(FREQUENCY, np.zeros(FREQUENCY.size), poles=[1e-12])
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_response(FREQUENCY, np.ones(FREQUENCY.size), poles=[-1e-12])
+
+
+def test_output_node():
+    s = 2j * np.pi * FREQUENCY
+    impedance = 50 / (1 + s * 50 * (80e-15 + 100e-15))
+    resistance, capacitance = lanefit.fit_output(FREQUENCY, impedance, 100e-15)
+    assert resistance == pytest.approx(50)
+    assert capacitance == pytest.approx(80e-15, rel=1e-6)
+
+
+def test_output_node_without_own_capacitance_fails():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_output(FREQUENCY, 50 / (1 + s * 50 * 90e-15), 100e-15)
+
+
+def test_odd_polynomial_ignores_even_part():
+    inputs = np.linspace(-0.3, 0.3, 25)
+    outputs = 4.0 * inputs - 2.0 * inputs ** 3 + 0.5 * inputs ** 5 + 0.01 + 0.3 * inputs ** 2
+    coefficients = lanefit.odd_polynomial(inputs, outputs, 5)
+    assert coefficients == pytest.approx((4.0, -2.0, 0.5), abs=1e-9)
+
+
+def test_split_paths():
+    weights = np.array([0.2, 0.6, 1.0, 1.4, 1.7])
+    coefficients = [(4.0 + 0.1 * w, -1.0 - 0.5 * w) for w in weights]
+    fixed, base = lanefit.split_paths(weights, coefficients)
+    assert fixed == pytest.approx((4.0, -1.0))
+    assert base == pytest.approx((0.1, -0.5))
+
+
+def test_de_bruijn_holds_every_word_once():
+    sequence = pam4.de_bruijn(4, 3)
+    assert sequence.size == 64
+    cyclic = np.concatenate([sequence, sequence[:2]])
+    words = {tuple(cyclic[index:index + 3]) for index in range(64)}
+    assert len(words) == 64
