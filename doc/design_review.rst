@@ -183,8 +183,8 @@ listed below in the same form.
      - serious
      - The transistor row is held at 0.955, and the model's agreement is
        held within 0.005.
-     - row rlm_lane now; the model's agreement row comes with the model
-       (pending row ``model``)
+     - rows rlm_lane and model_agreement (model bench
+       ``rlm_difference``)
    * - V4
      - The reference device and the two helper followers of ketld_bias run
        at 1.70 V to 2.27 V at 3.15 V.
@@ -231,9 +231,11 @@ listed below in the same form.
    * - V10
      - The model bench had no run left for a dynamic fit.
      - moderate
-     - The dynamic term is fitted to a short block run of full-swing edges.
-     - the model bench's run count, which comes with the model (pending row
-       ``model``)
+     - The dynamic term is fitted to a short run of full-swing edges (a
+       64-symbol de Bruijn pattern through the lane), one of three block
+       runs; the bench then runs the transistor tone and one PRBS13Q
+       transient.
+     - the model bench (rows model_hd3, rlm and model_agreement)
 
 3 Changes found in design
 =========================

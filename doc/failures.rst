@@ -334,3 +334,76 @@ After the lane of note 10, the vce bench at ss_hot and 3.15 V stopped with
 "Timestep too small" at exactly its stop time, on the Q7 sink, at every
 code. The outer pattern's last corner sat at the stop time. The run now goes
 10 ps past it, and the windows are unchanged.
+
+19 The model's runs stalled under gear integration
+==================================================
+
+The first model runs with pole pairs took steps of about 0.01 ps and did
+not finish a 3.4 ns pattern in 20 minutes. The corner's header sets
+``method=gear`` for the transistors, and gear integration stalls on the
+model's derivative terms. The model runs now take only the corner's
+``.param`` and ``.temp`` lines and keep trapezoidal integration with
+``reltol=1e-4``. A 224-symbol PRBS13Q run of the model then takes 0.3 s to
+0.5 s of CPU.
+
+20 An unknown model parameter was ignored
+=========================================
+
+The bench wrote a7 and b7 to the model card before the Verilog-A had them.
+ngspice printed "unrecognized parameter (a7) - ignored" as a warning and
+ran on, so the model lacked its seventh-order term and read an RLM of
+about 0.99 against the transistors' 0.975 at tt. The module now has both,
+and the bench's ngspice runner fails on "unrecognized parameter" and on
+"checkvalid", as it does on any error.
+
+21 The first linear fits put 4 % too much swing into the model
+==============================================================
+
+A zero and two real poles on the transconductor path fitted the response at
+the core's inputs to 13 % rms, and the model's PAM4 swing came out 1.85 V
+against the transistors' 1.71 V at tt, with 3.9 % overshoot against 1.0 %.
+Three real poles collapsed onto one. The path is now a zero and two pole
+pairs (0.3 % to 0.4 % rms at every corner), and the base-drive path a pole,
+a zero and a pole pair. The model's swing is then within 1.5 % of the
+transistors' at every corner.
+
+22 The first dynamic terms spoiled the 1 GHz HD3
+================================================
+
+With the static transfer alone, the model's RLM of the edge pattern reads
+0.983 at tt against the transistors' 0.975, and at ss_hot the transistors'
+RLM at 28 GBd is 0.02 below their static one. A cubic term on the slope,
+a3d ut^2 dut/dt, matched the edge pattern but is first order in frequency,
+and at 1 GHz it put the model's HD3 at -44.5 dBc against the transistors'
+-49.8 dBc (tt). A term in ut (dut/dt)^2 is second order in frequency, but
+its third harmonic opposes the static cubic's, and at ss_hot it moved the
+model's HD3 to -52.5 dBc against -49.4 dBc. The model keeps
+a3d ut^2 d^2ut/dt^2, whose third harmonic adds to the static one and
+grows with the square of frequency. Its HD3 error is 0.3 dB to 1.8 dB and
+its RLM lies 0.0006 to 0.0030 below the transistors' (model bench, each
+corner, commit ebe914e).
+
+23 The base drive's small-signal gain did not carry the code
+============================================================
+
+The first split of the static transfer weighted the base-drive path by its
+small-signal gain to B3, raised to each order. That gain grows only 2.9
+times from code 0 to code 31 and bends over, while the odd coefficients
+follow the code in nearly equal steps (at ss_hot the cubic goes from -1.28
+to -2.35 V/V^3), and the split left the model 1.4 dB low in HD3 at ss_hot.
+The base drive now scales the transconductor's odd terms in proportion to
+the base-drive tail, five fixed units plus one a code step.
+
+24 What the model misses far from the lane's own range
+======================================================
+
+Two slips were tried on the pre-driver while the model fault was chosen,
+each at tt. With the attenuator's shunt left out, the lane's HD3 rises to
+-38.7 dBc and its level RLM to 0.987 at code 6, and the model reads 0.978,
+0.009 below, so only the agreement row would catch it. With the peaking
+capacitor at four times its area, the lane's RLM falls to 0.833 and the
+model's to 0.920, so the model is far more linear there than the lane,
+though its rlm row still fails. The model holds its agreement only near
+the lane's designed operating range. The planted fault is the third slip,
+the pre-driver's emitter resistors at 0.293 um in place of 0.693 um, on
+which the model's RLM falls to 0.934 with the transistors' at 0.942.
