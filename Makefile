@@ -18,7 +18,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 OPTIONS_vce  := --at vdd=3.15
 OPTIONS_psrr := --samples 0
 
-.PHONY: all setup test patterns layout model plot signoff sweep crossed doubler power_up kicked curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep crossed doubler power_up kicked curves clean
 
 all: test signoff
 
@@ -70,10 +70,17 @@ signoff: setup layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# trim codes on the model and the transistors, and the code's effect, from
+# the last make signoff and the committed sweep
+trim_record:
+	$(PYTHON) benches/trim_report.py build/signoff/ketld "$(RUN)"
+
+RUN ?= make signoff at commit $(shell git rev-parse --short HEAD)
+
 # ------------------------------------------------------------------------------
 # Recorded runs, not in CI
 # ------------------------------------------------------------------------------
-# HD3 at all 32 codes, about 5 minutes a corner, corners in parallel
+# HD3 at all 32 codes, about 8 minutes a corner, corners in parallel
 sweep: setup layout
 	@for corner in $(SWEEP); do \
 	  signoff sim signoff/ketld.toml sweep --corner $$corner --out build/sweep/$$corner > build/sweep_$$corner.log 2>&1 & \

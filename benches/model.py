@@ -22,21 +22,23 @@ import pam4_post  # noqa: E402
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-CODES        = (0, 8, 16, 24, 31)
-STATIC_EMF   = 0.06                 # EMF step of the staircase (V)
-STATIC_STEPS = 12                   # steps each side of zero
-STATIC_HOLD  = 200e-12              # each level, long against the lane, short against self-heating
-STATIC_EDGE  = 20e-12
-SETTLE       = 1e-9
-POLY_ORDER   = 7
-DYNAMIC_START = 1e-23                # first try of the curvature term (V s^2 / V^3)
-BASE_UNITS   = 5                    # DAC units in the base-drive tail at code 0
+CODES          = (0, 8, 16, 24, 31)   # codes of the static transfer
+STATIC_EMF     = 0.06                 # EMF step of the staircase (V)
+STATIC_STEPS   = 12                   # steps each side of zero
+STATIC_HOLD    = 200e-12              # long against the lane, short against self-heating
+STATIC_EDGE    = 20e-12
+SETTLE         = 1e-9
 SETTLE_SYMBOLS = 28
-PRBS_SYMBOLS = 224
+PRBS_SYMBOLS   = 224
 
-# static weight of the staircase points, pins (V): the fit serves the signal range
-FIT_RANGE    = 0.30
-FIT_LIMIT    = 60e9                 # highest frequency of the response fits (Hz)
+# ------------------------------------------------------------------------------
+# Fit settings
+# ------------------------------------------------------------------------------
+POLY_ORDER     = 7
+FIT_RANGE      = 0.30                 # pins (V), past the PAM4 levels' 0.2 V
+FIT_LIMIT      = 60e9                 # highest frequency of the response fits (Hz)
+BASE_UNITS     = 5                    # DAC units in the base-drive tail at code 0
+DYNAMIC_START  = 1e-23                # first try of the curvature term (V s^2 / V^3)
 
 FIXTURE = """{title}
 {top}
@@ -250,11 +252,10 @@ def block_static(setup, top):
 
 
 def pattern_deck(title, top, code, symbols, setup, raw, ripple):
-    settle = SETTLE_SYMBOLS / setup["baud"]
     source = pam4.pwl(symbols, setup["baud"], setup["tedge"], -setup["vin_ppd"], setup["vin_ppd"])
     supply = "dc {vdd} sin({vdd} {ripple/2} {fripple})" if ripple else "{vdd}"
     return PATTERN.format(title=title, top=top, code=code, root=ROOT, source=source, supply=supply,
-                          stop=len(symbols) / setup["baud"], raw=raw), settle
+                          stop=len(symbols) / setup["baud"], raw=raw)
 
 
 def edge_symbols():
@@ -342,7 +343,7 @@ def fit_dynamic(setup, model, target_rlm):
     def rlm(a3d):
         model.parameters["a3d"] = a3d
         name = f"edges_{next(counter):02d}"
-        deck, _ = pattern_deck("KETLD model, edge pattern", model.top(name), 16, symbols, setup, f"{name}.raw", False)
+        deck = pattern_deck("KETLD model, edge pattern", model.top(name), 16, symbols, setup, f"{name}.raw", False)
         return pattern_rlm(model.folder, name, deck, symbols, setup["baud"], "the model's edge pattern")[0]["level_rlm"]
 
     if rlm(0.0) <= target_rlm:
@@ -380,7 +381,7 @@ def main():
     parameters, errors = fit(setup, ac, static)
 
     symbols = edge_symbols()
-    deck, _ = pattern_deck("KETLD lane, edge pattern", lane_top, 16, symbols, setup, "edges.raw", False)
+    deck = pattern_deck("KETLD lane, edge pattern", lane_top, 16, symbols, setup, "edges.raw", False)
     edges = pattern_rlm(folder / "block_edges", "edges", deck, symbols, setup["baud"], "the lane's edge pattern")[0]
 
     osdi = compile_model(folder / "model")
@@ -403,10 +404,10 @@ def main():
 
     # PRBS13Q at the chosen code on both, timed
     prbs = pam4.prbs13q(PRBS_SYMBOLS)
-    deck, _ = pattern_deck("KETLD model, PRBS13Q", model.top("prbs"), code, prbs, setup, "prbs.raw", True)
+    deck = pattern_deck("KETLD model, PRBS13Q", model.top("prbs"), code, prbs, setup, "prbs.raw", True)
     model_prbs, model_seconds = pattern_rlm(folder / "model_prbs", "prbs", deck, prbs, setup["baud"],
                                             "the model's PRBS13Q run")
-    deck, _ = pattern_deck("KETLD lane, PRBS13Q", lane_top, code, prbs, setup, "prbs.raw", True)
+    deck = pattern_deck("KETLD lane, PRBS13Q", lane_top, code, prbs, setup, "prbs.raw", True)
     lane_prbs, lane_seconds = pattern_rlm(folder / "lane_prbs", "prbs", deck, prbs, setup["baud"],
                                           "the lane's PRBS13Q run")
 

@@ -93,6 +93,9 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
 
         // odd transfer; the base drive, in units of its level at code 16, scales
         // the transconductor's odd terms
+        // The curvature term carries the compression of full-swing edges that
+        // the static terms miss. It grows with the square of frequency, so the
+        // 1 GHz tone hardly sees it.
         ut = V(UT);
         curvature = (V(UT1) + tz * V(DT1) / t1 - V(UT) - V(DT) / q2) / (t2 * t2);
         vb = (n0 + code) / (n0 + 16) * V(UB);

@@ -1,0 +1,519 @@
+======================================
+KETLD linear modulator driver lane
+======================================
+
+1 Description
+=============
+
+KETLD is one lane of a linear differential driver for an optical modulator,
+built on IHP SG13G2. It takes 400 mVppd from a 50 ohm source and drives
+1.5 Vppd of 28 GBd PAM4 into an on-chip 50 ohm load and 100 fF of modulator
+on each side, from a single 3.0 V supply (2.85 V to 3.15 V) over 0 C to
+85 C. The output stage is a linearized breakdown-voltage doubler: a
+degenerated pair (Q1, Q2) under a cascode pair (Q3, Q4) whose bases are
+driven in antiphase by a second, inverting pair (Q5, Q6), so that the output
+swing is shared across the two npn13G2 devices of each side. A 5-bit current
+DAC sets the tail of the inverting pair and with it the antiphase drive.
+
+The lane has no logic. The five trim pins drive the DAC's steering switches
+directly, so no logic bench or digital flow belongs to it. A Verilog-A model
+of the lane (section 8) is fitted to the transistors at each corner.
+
+2 Block diagram
+===============
+
+The signal flows from left to right in the diagram below.
+
+::
+
+            50 ohm to filtered VCC
+   INP/INN --+-- followers Q7,Q8 -- pre-driver Q9,Q10 --+-- followers Q11,Q12 -- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
+                          (RE_P with C_P, R_P)          |                        (RE)      (cascode) (50 ohm to VCC)
+                                                        +-- attenuator -- BD --> Q5,Q6 ------^ bases
+                                                                                 tail = DAC
+   IREF, TRIM4..TRIM0 --> npn mirror with beta helper, 5-bit DAC --> every sink, the DAC and its complement
+
+The lane is built from three blocks, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - View in the sign-off
+   * - ketld_pre
+     - input terminations, followers, pre-driver with its peaking capacitor,
+       level shift, attenuator and their sinks
+     - schematic
+   * - ketld_core
+     - Q1 to Q6, RE, the 50 ohm loads and R_B, drawn in common centroid
+     - extracted layout (capacitance)
+   * - ketld_bias
+     - IREF mirror with beta helper, tail sink, 5-bit DAC with cascoded
+       steering
+     - schematic
+
+3 Pins
+======
+
+The pins of the lane are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - differential input, 50 ohm to an RC-filtered node near VCC on each
+       side, for an AC-coupled source
+   * - OUTP, OUTN
+     - output
+     - differential output, 50 ohm to VCC on each side, common mode
+       VCC - 0.80 V
+   * - IREF
+     - input
+     - 200 uA reference current into the pin, which sits at about 1.7 V
+   * - TRIM4 to TRIM0
+     - input
+     - static trim code, 0 V or VCC, TRIM4 is the most significant bit, an
+       open pin reads 0
+   * - VCC
+     - supply
+     - 3.0 V
+   * - VEE
+     - ground
+     - 0 V
+
+4 Operating conditions
+======================
+
+The figures of section 5 hold over the four corners below, which combine the
+kit's process, passive and HBT corners with supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOSFETs
+     - Resistors, capacitors, HBTs
+     - VCC
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 3.0 V
+     - 27 C
+   * - ss_hot
+     - slow
+     - worst case
+     - 2.85 V
+     - 85 C
+   * - ss_cold
+     - slow
+     - worst case
+     - 2.85 V
+     - 0 C
+   * - ff_cold
+     - fast
+     - best case
+     - 3.15 V
+     - 0 C
+
+Every bench drives the lane from a floating source of 50 ohm a side whose
+EMF is twice the input swing, loads each output with 100 fF and feeds IREF
+from a current source. The pattern benches put 50 mVpp of 875 MHz ripple on
+VCC. The vce rows run every corner at 3.15 V.
+
+5 Electrical characteristics
+============================
+
+The table below gives each row's limit and its worst figure over the
+corners, from ``.ci/run`` on a clean clone of commit 7b41396 (both
+``signoff run`` configurations). The core is simulated from its extracted
+layout and the other two blocks from their schematics. Rows marked "own" are
+the project's, beyond the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - thd, THD of a 1 GHz tone at 1.5 Vppd at the trimmed code
+     - at most 2 %
+     - 0.370 %
+     - ff_cold
+     - transistors
+   * - trim_local, THD above the best of the code and its four neighbours
+     - at most 1 dB
+     - 0 dB
+     - every corner
+     - transistors
+   * - bw, differential -3 dB bandwidth
+     - at least 12 GHz
+     - 17.19 GHz
+     - ss_hot (the only corner of the row)
+     - transistors
+   * - vce, peak VCE of Q1 to Q6 at 3.15 V
+     - at most 1.5 V
+     - 1.177 V
+     - ss_cold
+     - transistors
+   * - psrr, supply rejection at 1 GHz, 20 mismatch samples
+     - at least 30 dB
+     - 34.07 dB
+     - ss_cold, sample 19
+     - transistors
+   * - power, supply power
+     - at most 230 mW
+     - 191.9 mW
+     - tt (the only corner of the row)
+     - transistors
+   * - rlm, RLM at 28 GBd PAM4
+     - at least 0.95
+     - 0.963
+     - ss_hot
+     - model
+   * - model_hd3, HD3 of the model against the transistors at code 16
+     - at most 3 dB
+     - 1.80 dB
+     - ss_hot
+     - model and transistors
+   * - swing_tt, outer-level swing at 28 GBd
+     - at least 1.5 V
+     - 1.661 V
+     - tt, code 31
+     - transistors
+   * - swing, outer-level swing at 28 GBd
+     - at least 1.5 V
+     - 1.579 V
+     - ss_hot, code 31
+     - transistors
+   * - hd3_trimmed (stretch), HD3 after trim
+     - at most -40 dBc
+     - -50.3 dBc
+     - tt
+     - transistors
+   * - bias_step (own), base-line overshoot on a 10 % IREF step
+     - at most 20 %
+     - 1.33 %
+     - ss_hot
+     - transistors
+   * - rlm_lane (own), level RLM of the transistor lane at codes 0, 16, 31
+     - at least 0.955
+     - 0.963
+     - ss_hot
+     - transistors
+   * - model_agreement (own), model RLM less transistor RLM
+     - -0.005 to 0.005
+     - -0.0030
+     - ss_cold
+     - model and transistors
+   * - vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V
+     - at most 1.5 V
+     - 1.311 V
+     - ff_cold
+     - transistors
+   * - core_out_ff (own), the core's output node with its load
+     - at most 220 fF
+     - 172.8 fF
+     - ss_hot
+     - extracted core alone
+
+The core's own configuration reports DRC clean and LVS matched. The three
+planted faults (the outputs crossed in the top cell, a base swapped in the
+core's layout, and the pre-driver's emitter resistors drawn too short) are
+each caught by their rows.
+
+6 Typical performance curves
+============================
+
+The curves below are from ``make curves`` at commit 95ad06d and
+``make sweep`` at commit 7b41396. The cells are the same at both commits.
+
+.. figure:: results/pam4_eye.png
+
+   28 GBd PAM4 eye at tt and code 16, from the pam4 bench's PRBS13Q run, with
+   the four fitted levels (swing 1.680 V, level RLM 0.978).
+
+.. figure:: results/ac_response.png
+
+   Differential gain from the pins at code 16 at the four corners. The
+   bandwidth runs from 17.2 GHz (ss_hot) to 28.3 GHz (ff_cold) at about
+   12.6 dB to 13.1 dB of gain.
+
+.. figure:: results/thd_swing.png
+
+   THD and HD3 of a 1 GHz tone against output swing at tt and code 16. THD
+   is 0.322 % at 1.5 Vppd and 0.653 % at 2.0 Vppd.
+
+.. figure:: results/hd3_sweep.png
+
+   HD3 of the 1.5 Vppd tone at every trim code and four corners (section 7).
+
+.. figure:: ketld_core_layout.png
+
+   The drawn core, Q1 to Q6 in common centroid with their resistors, as
+   extracted for every bench (``make plot``).
+
+7 Trim
+======
+
+7.1 Procedure
+-------------
+
+The trim is a coarse-then-fine search on HD3, run once at test:
+
+1. Apply a 1 GHz tone to INP and INN and set its amplitude for 1.5 Vppd at
+   the outputs, with the trim pins at code 16.
+2. Measure HD3 at codes 4, 12, 20 and 28.
+3. Around the best code so far, measure the codes half a step away, and
+   halve the step until it is one code. A code outside 0 to 31 is never set,
+   and a code already measured is not measured again.
+4. Check that THD at the chosen code is within 1 dB of the best of the code
+   and its four nearest valid codes, and fix the code in the trim pins.
+
+A measurement that fails stops the search. The same search (ketld/trim.py)
+runs on the transistors in the trim bench and on the model in the model
+bench.
+
+7.2 What the code does on this kit
+----------------------------------
+
+On this kit the code does not trim HD3 by the 10 dB that the plan asked
+for, and the row is listed as unmet in section 9. What it sets is the split
+of the output swing between the transconductor and its cascode. The table
+below gives the code's measured effect at codes 0, 16 and 31 (HD3 from
+``make sweep`` at commit 7b41396, RLM and swing from the pam4 bench and peak
+VCE from the vce bench at 3.15 V in the sign-off run of commit 7b41396;
+doc/results/trim_code.csv holds every corner and Q2 and Q4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - HD3 at 1.5 Vppd
+     - Level RLM
+     - Swing
+     - Peak VCE of Q1
+     - Peak VCE of Q3
+   * - tt
+     - 0
+     - -50.3 dBc
+     - 0.977
+     - 1.715 V
+     - 0.936 V
+     - 1.124 V
+   * - tt
+     - 16
+     - -49.8 dBc
+     - 0.978
+     - 1.680 V
+     - 0.987 V
+     - 1.108 V
+   * - tt
+     - 31
+     - -49.3 dBc
+     - 0.977
+     - 1.661 V
+     - 1.034 V
+     - 1.103 V
+   * - ss_hot
+     - 0
+     - -50.4 dBc
+     - 0.964
+     - 1.636 V
+     - 0.889 V
+     - 1.065 V
+   * - ss_hot
+     - 31
+     - -48.5 dBc
+     - 0.964
+     - 1.579 V
+     - 0.971 V
+     - 1.024 V
+   * - ss_cold
+     - 0
+     - -54.0 dBc
+     - 0.975
+     - 1.767 V
+     - 0.973 V
+     - 1.167 V
+   * - ss_cold
+     - 31
+     - -52.2 dBc
+     - 0.972
+     - 1.706 V
+     - 1.065 V
+     - 1.143 V
+   * - ff_cold
+     - 0
+     - -48.6 dBc
+     - 0.979
+     - 1.677 V
+     - 0.950 V
+     - 1.136 V
+   * - ff_cold
+     - 31
+     - -48.1 dBc
+     - 0.978
+     - 1.629 V
+     - 1.063 V
+     - 1.126 V
+
+From code 0 to code 31 the peak VCE of Q1 rises by about 0.1 V and that of
+Q3 falls by 0.01 V to 0.04 V, the swing falls by 3 % to 4 %, HD3 rises by
+0.6 dB to 1.8 dB and the level RLM moves by less than 0.004. The best code
+lies at 0 to 2, and no code beats code 0 by more than 0.02 dB.
+
+The search run on the model chooses code 0 at every corner. The table below
+compares it with the code that the trim bench chooses on the transistors
+(doc/results/trim_model.csv, THD on the transistors from ``make sweep``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code on the model
+     - Code on the transistors
+     - THD at the transistors' code
+     - THD at the model's code
+   * - tt
+     - 0
+     - 1
+     - 0.3051 %
+     - 0.3054 %
+   * - ss_hot
+     - 0
+     - 0
+     - 0.3040 %
+     - 0.3040 %
+   * - ss_cold
+     - 0
+     - 0
+     - 0.2004 %
+     - 0.2004 %
+   * - ff_cold
+     - 0
+     - 2
+     - 0.3701 %
+     - 0.3708 %
+
+The two codes lie at most two codes apart, and the model's code costs at
+most 0.02 dB of THD on the transistors.
+
+8 Behavioural model
+===================
+
+model/ketld.va is a Verilog-A model of the lane with the top cell's pins, so
+a bench can use either. It compiles with OpenVAF (``make model``) and has no
+events. Its equations are:
+
+* input: 50 ohm from each input to a node held from VCC through 1 kohm;
+* transconductor path: ut = vin (1 + s tz) / ((1 + s t1/q1 + (s t1)^2)
+  (1 + s t2/q2 + (s t2)^2)), the pre-driver's peaking zero and the poles of
+  the pre-driver, its followers and the core's input;
+* base-drive path: ub = vin (1 + s tzb) / ((1 + s tb) (1 + s tb2/qb +
+  (s tb2)^2)), with the pole at B3 first, and vb = ub (n0 + code) / (n0 + 16);
+* odd transfer: y = a1 ut + a3 ut^3 + a5 ut^5 + a7 ut^7 + vb (b1 + b3 ut^2
+  + b5 ut^4 + b7 ut^6) + a3d ut^2 d^2ut/dt^2;
+* output: y through the core's pole tc, as a differential current y / r_l
+  into r_l to VCC and c_o on each side, with i_o of quiescent current a side.
+
+The model bench (benches/model.py) fits every parameter at each corner from
+three block runs of the transistor lane: the responses to the core's inputs
+and to B3 with the output's impedance, the static transfer at codes 0, 8,
+16, 24 and 31 as a staircase of 200 ps levels (short against the HBTs'
+thermal time constants), and a 64-symbol de Bruijn pattern at 28 GBd, which
+holds every full-swing edge. With the static terms alone the model read an
+RLM 0.005 above the transistors' at tt (PRBS13Q), and at ss_hot the
+transistors' own RLM at 28 GBd lies 0.02 below their static one. The
+curvature term a3d carries that dynamic compression and is fitted by
+bisection to the edge pattern's RLM. It grows with the square of frequency,
+so it moves the 1 GHz tone's HD3 by 0.2 dB or less.
+
+The table below gives the model against the transistors at each corner (the
+sign-off run of commit 7b41396; the transistor tone is at code 16 and the
+PRBS13Q runs at the code that the model's trim search chooses).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD3, model
+     - HD3, transistors
+     - RLM, model
+     - RLM, transistors
+     - Swing, model
+     - Swing, transistors
+   * - tt
+     - -49.55 dBc
+     - -49.81 dBc
+     - 0.9754
+     - 0.9775
+     - 1.693 V
+     - 1.715 V
+   * - ss_hot
+     - -51.19 dBc
+     - -49.39 dBc
+     - 0.9632
+     - 0.9639
+     - 1.620 V
+     - 1.636 V
+   * - ss_cold
+     - -53.20 dBc
+     - -52.92 dBc
+     - 0.9718
+     - 0.9748
+     - 1.742 V
+     - 1.767 V
+   * - ff_cold
+     - -48.03 dBc
+     - -48.37 dBc
+     - 0.9777
+     - 0.9788
+     - 1.662 V
+     - 1.677 V
+
+The bench also prints the CPU time of the transistors' PRBS13Q run over the
+model's, measured in the same bench run. It gates nothing and varies with
+the machine's load. It read 113 to 247 at every corner in every run of the
+bench on the present model, so the model runs more than 100 times faster.
+At every corner the model reads an RLM at most 0.003 below the
+transistors', never above. The
+model holds this agreement only near the lane's designed operating range. A
+lane driven far into compression (an RLM of 0.83) reads 0.92 on the model
+(design failures, section 24).
+
+9 Figures not met
+=================
+
+The items below are unmet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Reason
+   * - trim authority (at least 10 dB with a minimum inside codes 4 to 27)
+     - 0.02 dB, best code 1 or 2
+     - out of reach after three recorded attempts (design failures,
+       sections 1, 11 and 12). The doubler alone reads only 0.6 dB to
+       0.8 dB below its cascode point at the cancellation condition.
+   * - swing at the crossed corner res_bcs_hbt_wcs (0 C, 2.85 V)
+     - 1.366 V
+     - the passive and HBT corners lower the gain together there (design
+       failures, section 13)
+   * - front-end VCE at res_bcs_hbt_wcs and 3.15 V
+     - Q9 at 1.527 V
+     - R_P at its low corner drops less from the IREF-set current
+   * - power-up
+     - XQH and XQHT at 3.15 V with IREF absent
+     - their bases are open on the IREF pin; no fix is in (design failures,
+       section 17)
