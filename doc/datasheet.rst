@@ -233,7 +233,9 @@ each caught by their rows.
 ============================
 
 The curves below are from ``make curves`` at commit 95ad06d and
-``make sweep`` at commit 7b41396. The cells are the same at both commits.
+``make sweep`` at commit 7b41396, and the drawing from ``make plot`` at
+commit 22ffadf, which redraws the committed picture unchanged. The cells
+and the layout are the same at all three commits.
 
 .. figure:: results/pam4_eye.png
 
@@ -258,7 +260,7 @@ The curves below are from ``make curves`` at commit 95ad06d and
 .. figure:: ketld_core_layout.png
 
    The drawn core, Q1 to Q6 in common centroid with their resistors, as
-   extracted for every bench (``make plot``).
+   extracted for every bench.
 
 7 Trim
 ======
