@@ -343,6 +343,13 @@ def degenerated_pair(hbts, resistors, pitch, x0, x1, over_pads):
     return tail, centres
 
 
+# Metal3 plate from a column's collectors up to the heads above it
+def collector_plate(column, heads, y_low):
+    plates = [device.collector_up(3) for device in column]
+    reach = span(plates + heads)
+    return draw("Metal3", box(reach.left, y_low, reach.right, max(head.top for head in heads)))
+
+
 def rows_apart(low, high, gap):
     if low + gap > high + 1e-6:
         raise ValueError(f"rows overlap: {low:.3f} + {gap} > {high:.3f}")
@@ -400,11 +407,7 @@ for side, column in zip(ORDER, q1_row):
 # collectors of Q1 and Q2 up to the doubler emitters
 x_blocks = []
 for column, doubler in zip(q1_row, q3_row):
-    plates = [device.collector_up(3) for device in column]
-    emitters = [device.emitter_up(3) for device in doubler]
-    reach = span(plates + emitters)
-    x_blocks.append(draw("Metal3", box(reach.left, Y_Q1 + PLATE_Y, reach.right,
-                                       max(area.top for area in emitters))))
+    x_blocks.append(collector_plate(column, [device.emitter_up(3) for device in doubler], Y_Q1 + PLATE_Y))
 
 # XN joins over its own columns, XP crosses the XN columns
 join("N", x_blocks, centres, Y_Q1 + PLATE_Y + 0.2, Y_Q1 + PLATE_Y + 0.2 + LINK_W)
@@ -420,11 +423,7 @@ for side, column in zip(ORDER, q3_row):
 # outputs: doubler collectors to the loads
 out_plates = []
 for column, segments in zip(q3_row, load_row):
-    plates = [device.collector_up(3) for device in column]
-    pads = [segment.low_pad(3) for segment in segments]
-    reach = span(plates + pads)
-    out_plates.append(draw("Metal3", box(reach.left, Y_Q3 + PLATE_Y, reach.right,
-                                         max(pad.top for pad in pads))))
+    out_plates.append(collector_plate(column, [segment.low_pad(3) for segment in segments], Y_Q3 + PLATE_Y))
 
 # OUTN joins over its own columns. OUTP crosses over the load bodies, where it
 # faces no OUTN metal, which keeps the coupling between the outputs small.
@@ -454,10 +453,7 @@ for side, column in zip(ORDER, q5_row):
 
 # collectors of Q5 and Q6 to R_B and the doubler-base buses
 for side, column, segments in zip(ORDER, q5_row, rb_row):
-    plates = [device.collector_up(3) for device in column]
-    pads = [segment.low_pad(3) for segment in segments]
-    reach = span(plates + pads)
-    plate = draw("Metal3", box(reach.left, Y_Q1 + PLATE_Y, reach.right, max(pad.top for pad in pads)))
+    plate = collector_plate(column, [segment.low_pad(3) for segment in segments], Y_Q1 + PLATE_Y)
     cuts("Via2", overlap(plate, b3_bus[side]))
 
 # ------------------------------------------------------------------------------
