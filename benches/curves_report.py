@@ -6,7 +6,6 @@
 
 import csv
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -20,7 +19,7 @@ from ketld import pam4, rawfile  # noqa: E402
 from ketld.response import bandwidth  # noqa: E402
 from ketld.revision import revision  # noqa: E402
 from pam4_post import FIRST, SYMBOLS  # noqa: E402
-from record import run_folder  # noqa: E402
+from record import printed, run_folder  # noqa: E402
 from thd_swing import SWINGS  # noqa: E402
 
 RESULTS = ROOT / "doc" / "results"
@@ -29,9 +28,6 @@ LIMITS  = ROOT / "signoff" / "ketld.limits.toml"
 AC_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 EYE_CODE   = 16
 EYE_POINTS = 32
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -44,16 +40,6 @@ def finished(folder, bench, corner):
     if not status.exists() or status.read_text().strip() != "0":
         raise SystemExit(f"{bench} at {corner} failed or did not run; see {base.with_suffix('.log')}")
     return run_folder(base, bench)
-
-
-def printed(log):
-    """Figures a log prints as "name = number", in order, repeats kept."""
-    found = []
-    for line in pathlib.Path(log).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found.append((match.group(1), float(match.group(2))))
-    return found
 
 
 def corner_parameter(corner, name):

@@ -64,8 +64,8 @@ def ngspice(folder, deck, what, timeout=1800):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / (pathlib.Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
+    (folder / (pathlib.Path(deck).stem + ".log")).write_text(text)
     if done.returncode != 0 or any(sign in text for sign in FAILURE_SIGNS):
         raise RuntimeError(f"ngspice failed on {what}; see {folder}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

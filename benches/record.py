@@ -19,6 +19,16 @@ KICKED_NODES = ("e7", "e8", "gmp", "gmn", "nb", "nbt", "iref")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def printed(log):
+    """Figures a log prints as "name = number", in order, repeats kept."""
+    found = []
+    for line in pathlib.Path(log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
 def run_folder(corner_folder, bench):
     """The one run folder that signoff sim leaves for a bench at a corner."""
     folders = sorted((pathlib.Path(corner_folder) / "spec" / bench).glob("*/"))
@@ -56,18 +66,14 @@ def power_up_rows(corner, folder):
 
 def kicked_rows(corner, folder):
     """Peak and residual of each kicked node, read from the deck's printout."""
-    figures = {}
-    for line in (run_folder(folder, "kicked") / "run.log").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
+    figures = dict(printed(run_folder(folder, "kicked") / "run.log"))
     table = []
     for node in KICKED_NODES:
         names = [f"{node}_peak_mv", f"{node}_residual_1ns_pct", f"{node}_residual_5ns_pct"]
         missing = [name for name in names if name not in figures]
         if missing:
             raise ValueError(f"{folder}: the run printed no {', '.join(missing)}")
-        table.append([corner, node] + [f"{float(figures[name]):.4g}" for name in names])
+        table.append([corner, node] + [f"{figures[name]:.4g}" for name in names])
     return table
 
 

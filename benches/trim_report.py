@@ -19,6 +19,7 @@ RESULTS = ROOT / "doc" / "results"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CODES = (0, 16, 31)
+# unanchored at the end, because a measure line goes on with "at= ..."
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
