@@ -86,8 +86,8 @@ READERS = {"power_up": power_up_rows, "kicked": kicked_rows}
 
 NOTES = {
     "power_up": "VCC and IREF ramped in 200 ns, 1 us apart, in both orders, trim pins open and set to 31, "
-                "at 3.15 V; each device's worst case; vce limit is the lane's 1.5 V rule, vds and vgd limit "
-                "the sg13_hv_nmos card's 3.0 V",
+                "at 3.15 V; each device's worst case; vce limit is 1.5 V for an HBT whose base no resistor "
+                "path holds and 3.0 V for every other, vds, vgd and vgs limit 3.0 V",
     "kicked": "2 mA, 20 ps triangle into one node a run, code 16; residual is the largest deviation from the "
               "level before the kick, 1 ns and 5 ns after it, over the peak deviation",
 }

@@ -9,7 +9,7 @@ KETLD collector-emitter stress at full swing
 .include lane.inc
 .include outer_pattern.inc
 
-VCC    VCC    0      {vdd}
+VCC    VCC    0      dc {vdd} sin({vdd} {ripple/2} {fripple})
 
 .csparam tstop={44*tsym}
 
@@ -23,7 +23,8 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 + v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.e1) v(xdut.xcore.e2)
 + v(xdut.xcore.e5) v(xdut.xcore.e6)
 + v(xdut.xpre.e7) v(xdut.xpre.e8) v(xdut.xpre.pcn) v(xdut.xpre.pcp)
-+ v(xdut.xpre.s9) v(xdut.xpre.s10) v(xdut.xpre.c11) v(xdut.xpre.c12)
++ v(xdut.xpre.s9) v(xdut.xpre.s10) v(xdut.xpre.c9) v(xdut.xpre.c10) v(xdut.xpre.c11) v(xdut.xpre.c12)
++ v(xdut.xpre.ncb) v(xdut.xpre.cbs) v(xdut.xpre.ecb)
 + v(xdut.gmp) v(xdut.gmn)
 + v(xdut.nb) v(xdut.tail) v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.ch)
 + v(xdut.xbias.cht) v(xdut.xbias.nbt) v(xdut.xbias.di) v(xdut.xbias.ei)
@@ -62,26 +63,35 @@ foreach trim 0 16 31
   let core[5] = vq6
   let vce_max_v = vecmax(core)
 
-  * Q7 to Q12
-  let front = vector(6)
+  * Q7 to Q14 and the cascode line's sink
+  let front = vector(9)
   let q7 = v(vcc)-v(xdut.xpre.e7)
   meas tran vq7 max q7 from=$&tfrom to=$&tstop
   let q8 = v(vcc)-v(xdut.xpre.e8)
   meas tran vq8 max q8 from=$&tfrom to=$&tstop
-  let q9 = v(xdut.xpre.pcn)-v(xdut.xpre.s9)
+  let q9 = v(xdut.xpre.c9)-v(xdut.xpre.s9)
   meas tran vq9 max q9 from=$&tfrom to=$&tstop
-  let q10 = v(xdut.xpre.pcp)-v(xdut.xpre.s10)
+  let q10 = v(xdut.xpre.c10)-v(xdut.xpre.s10)
   meas tran vq10 max q10 from=$&tfrom to=$&tstop
   let q11 = v(xdut.xpre.c11)-v(xdut.gmp)
   meas tran vq11 max q11 from=$&tfrom to=$&tstop
   let q12 = v(xdut.xpre.c12)-v(xdut.gmn)
   meas tran vq12 max q12 from=$&tfrom to=$&tstop
+  let q13 = v(xdut.xpre.pcn)-v(xdut.xpre.c9)
+  meas tran vq13 max q13 from=$&tfrom to=$&tstop
+  let q14 = v(xdut.xpre.pcp)-v(xdut.xpre.c10)
+  meas tran vq14 max q14 from=$&tfrom to=$&tstop
+  let qcb = v(xdut.xpre.cbs)-v(xdut.xpre.ecb)
+  meas tran vqcb max qcb from=$&tfrom to=$&tstop
   let front[0] = vq7
   let front[1] = vq8
   let front[2] = vq9
   let front[3] = vq10
   let front[4] = vq11
   let front[5] = vq12
+  let front[6] = vq13
+  let front[7] = vq14
+  let front[8] = vqcb
   let vce_front_v = vecmax(front)
 
   * reference and beta helpers

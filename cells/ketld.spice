@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-XPRE   VCC VEE INP INN NB NCAS GMP GMN BDP BDN ketld_pre
+XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN ketld_pre
 XCORE  VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN ketld_core
-XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS TAIL BDTAIL B3P B3N ketld_bias
+XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N ketld_bias
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -33,5 +33,6 @@ XWOP   OUTP   VEE  cparasitic c=10f
 XWON   OUTN   VEE  cparasitic c=10f
 XWNB   NB     VEE  cparasitic c=40f
 XWNC   NCAS   VEE  cparasitic c=30f
+XWNCF  NCASF  VEE  cparasitic c=20f
 
 .ends ketld

@@ -2,18 +2,18 @@
 * ketld_bias.spice : reference mirror, tail sink and 5-bit trim DAC
 * ==============================================================================
 
-.subckt ketld_bias VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS TAIL BDTAIL B3P B3N
+.subckt ketld_bias VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N
 
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
 * Every sink in the lane is an npn13G2 at 0.2 mA per Nx with 50 mV across
 * its emitter resistor, so the ratios are set by Nx and by like resistors.
-* XQR itself carries about 192 uA, because the two helpers' base currents
-* leave the pin, so its emitter resistor is 13 % longer than a unit's to
-* set the unit back at 200 uA.
+* XQR itself carries about 181 uA, because the two helpers' base currents
+* and the pin's pull-down leave the pin, so its emitter resistor is 20 %
+* longer than a unit's to set the unit back at 200 uA.
 XQR    CR     NB     ER     VEE  npn13G2 Nx=1
-XRER   ER     VEE    VEE  rppd w=2u l=1.87u
+XRER   ER     VEE    VEE  rppd w=2u l=1.98u
 
 * 2.2 kohm drops 0.42 V and holds XQR near 1.25 V, where the IREF pin
 * (two VBE) would put it at 1.73 V
@@ -29,11 +29,15 @@ XQH    CH     IREF   NB     VEE  npn13G2 Nx=1
 XRNB   NB     VEE    VEE  rppd w=1u l=4.35u
 XCI    IREF   VEE    cap_cmim w=52u l=52u
 
-* 1.2 times RNB, so the helper's own current drops about 1.1 V and XQH sits
-* near 1.2 V at 3.15 V and 0.8 V at 2.85 V. Keep this drop: at 2.3 V the
-* helpers' avalanche current leaves their bases into IREF and raises every
-* sink by up to 20 %.
-XRCH   VCC    CH     VEE  rppd w=1u l=5.2u
+* 150 kohm holds the helpers' bases when IREF is absent. At the pin's 1.7 V
+* it takes about 11 uA from the reference, which XRER allows for.
+XRIP   IREF   VEE    VEE  rhigh w=0.5u l=55u
+
+* The helpers' collectors hang from VCC through an hv nmos whose gate is
+* VCC. It drops a VGS in use, and holds off all but a threshold when IREF
+* is absent, where an HBT alone would stand the whole supply.
+XRCH   VCC    CHR    VEE  rppd w=1u l=1.5u
+XMCH   CH     VCC    CHR    VEE  sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * The tail sink has a base line of its own, from a 3.2 mA follower. Its
 * collector rides the supply ripple with the core, and its base-collector
@@ -42,18 +46,33 @@ XQHT   CHT    IREF   NBT    VEE  npn13G2 Nx=4
 XRNBT  NBT    VEE    VEE  rppd w=10u l=10.3u
 
 * RNBT runs XQHT at the current density of XQH, so NBT sits at NB and each
-* tail device carries ten DAC units. XRCHT is 1.2 times RNBT, the same drop
-* as XRCH, for XQHT near 1.25 V at 3.15 V and 0.9 V at 2.85 V.
-XRCHT  VCC    CHT    VEE  rppd w=10u l=12.4u
+* tail device carries ten DAC units.
+XRCHT  VCC    CHTR   VEE  rppd w=10u l=3.6u
+XMCHT  CHT    VCC    CHTR   VEE  sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
 * 38 pF holds NBT through the ripple, which the follower alone passes at 38 mV/V.
 XCNBT  NBT    VEE    cap_cmim w=160u l=160u
 
-* switch reference at 0.6 VCC and cascode gate at 0.45 VCC
-XRDA   VCC    REF    VEE  rppd w=1u l=30.5u
-XRDB   REF    NCAS   VEE  rppd w=1u l=11.27u
-XRDC   NCAS   VEE    VEE  rppd w=1u l=34.3u
+* ------------------------------------------------------------------------------
+* Switch reference and cascode gate lines
+* ------------------------------------------------------------------------------
+* switch reference at 0.65 VCC, so a clear bit's cascode keeps its margin
+XRDA   VCC    REF    VEE  rppd w=1u l=26.6u
+XRDB   REF    VEE    VEE  rppd w=1u l=49.5u
+
+* Each gate line is a diode-connected replica of its cascodes at their
+* current density, on 3.8 kohm, so the sinks under them sit at the replica's
+* 0.38 V drop over every corner instead of at a fixed share of VCC.
+XRGA   VCC    NCAS   VEE  rppd w=1u l=58u
+XMG    NCAS   NCAS   SG     VEE  sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRGB   SG     VEE    VEE  rppd w=1u l=14.6u
 XCN    NCAS   VEE    cap_cmim w=40u l=40u
+
+* the level-shift followers' cascodes, at 30 uA/um
+XRGFA  VCC    NCASF  VEE  rppd w=1u l=41u
+XMGF   NCASF  NCASF  SGF    VEE  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRGFB  SGF    VEE    VEE  rppd w=1u l=12.2u
+XCNF   NCASF  VEE    cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * Transconductor tail

@@ -2,7 +2,7 @@
 * ketld_pre.spice : input followers, pre-driver and level shift
 * ==============================================================================
 
-.subckt ketld_pre VCC VEE INP INN NB NCAS GMP GMN BDP BDN
+.subckt ketld_pre VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN
 
 * ------------------------------------------------------------------------------
 * Input terminations and followers
@@ -39,24 +39,54 @@ XMC8  E8   NCAS E8S  VEE  sg13_hv_nmos w=200u l=0.5u ng=10 as=44p ad=38p ps=244.
 * ------------------------------------------------------------------------------
 * Pre-driver
 * ------------------------------------------------------------------------------
-* The collector of Q9 falls as INP rises, so it feeds the GMP side.
-XQ9A  PCN  E7   S9   VEE  npn13G2 Nx=1
-XQ9B  PCN  E7   S9   VEE  npn13G2 Nx=1
-XQ9C  PCN  E7   S9   VEE  npn13G2 Nx=1
-XQ9D  PCN  E7   S9   VEE  npn13G2 Nx=1
-XQ10A PCP  E8   S10  VEE  npn13G2 Nx=1
-XQ10B PCP  E8   S10  VEE  npn13G2 Nx=1
-XQ10C PCP  E8   S10  VEE  npn13G2 Nx=1
-XQ10D PCP  E8   S10  VEE  npn13G2 Nx=1
+* The collector of Q9 falls as INP rises, so it feeds the GMP side. Eight
+* devices a side halve the emitter resistance that the HBT corner moves,
+* which is a third of the degeneration.
+XQ9A  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9B  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9C  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9D  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9E  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9F  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9G  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ9H  C9   E7   S9   VEE  npn13G2 Nx=1
+XQ10A C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10B C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10C C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10D C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10E C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10F C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10G C10  E8   S10  VEE  npn13G2 Nx=1
+XQ10H C10  E8   S10  VEE  npn13G2 Nx=1
+
+* Cascodes from a line 0.2 V below VCC hold Q9 and Q10 near one VBE less
+* 0.2 V whatever the collector drop, so that drop is free to set the tail's
+* room. They also take the pre-driver's Miller capacitance off the inputs.
+XQ13A PCN  NCB  C9   VEE  npn13G2 Nx=1
+XQ13B PCN  NCB  C9   VEE  npn13G2 Nx=1
+XQ13C PCN  NCB  C9   VEE  npn13G2 Nx=1
+XQ13D PCN  NCB  C9   VEE  npn13G2 Nx=1
+XQ14A PCP  NCB  C10  VEE  npn13G2 Nx=1
+XQ14B PCP  NCB  C10  VEE  npn13G2 Nx=1
+XQ14C PCP  NCB  C10  VEE  npn13G2 Nx=1
+XQ14D PCP  NCB  C10  VEE  npn13G2 Nx=1
+
+* cascode base line, one unit below VCC through 0.9 kohm
+XRCB1 VCC  NCB  VEE  rppd w=2u l=6.9u
+XRCB2 NCB  CBD  VEE  rppd w=1u l=27.9u
+XCCB  NCB  VCC  cap_cmim w=20u l=20u
+XMCB  CBD  NCAS CBS  VEE  sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XQCB  CBS  NB   ECB  VEE  npn13G2 Nx=1
+XRECB ECB  VEE  VEE  rppd w=2u l=1.65u
 
 * RE_P against R_P sets the gain, both rppd
-XREP9  S9  PT   VEE  rppd w=5u l=0.693u
-XREP10 S10 PT   VEE  rppd w=5u l=0.693u
+XREP9  S9  PT   VEE  rppd w=5u l=0.61u
+XREP10 S10 PT   VEE  rppd w=5u l=0.61u
 
 * The lane's peaking sits here, where the modulation is about 15 %. A
 * capacitor across RE would strip the transconductor's degeneration on
 * the edges, where its current swings furthest.
-XCP   S9   S10  cap_cmim w=8u l=8u
+XCP   S9   S10  cap_cmim w=8.5u l=8.5u
 
 * 10 mA tail, cascoded
 XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=10
@@ -71,10 +101,10 @@ XRS9D ES9D VEE  VEE  rppd w=20u l=1.65u
 XRS9E ES9E VEE  VEE  rppd w=20u l=1.65u
 XMC9  PT   NCAS PTS  VEE  sg13_hv_nmos w=1000u l=0.5u ng=50 as=196p ad=190p ps=1060u pd=1019u
 
-* 0.57 V drop, a compromise between Q9 and Q10 at 3.15 V and cold and the
-* tail sink's headroom at 2.85 V under the larger RE drop
-XRP9  VCC  PCN  VEE  rppd w=5u l=1.925u
-XRP10 VCC  PCP  VEE  rppd w=5u l=1.925u
+* 0.43 V drop, set for the tail's room at 2.85 V against Q1's VCE at the
+* largest base drive
+XRP9  VCC  PCN  VEE  rppd w=5u l=1.444u
+XRP10 VCC  PCP  VEE  rppd w=5u l=1.444u
 
 * ------------------------------------------------------------------------------
 * Level shift to the transconductor
@@ -109,9 +139,10 @@ XRS11C ES11C VEE VEE rppd w=10u l=1.65u
 XRS12A ES12A VEE VEE rppd w=10u l=1.65u
 XRS12B ES12B VEE VEE rppd w=10u l=1.65u
 XRS12C ES12C VEE VEE rppd w=10u l=1.65u
-* kept small, as their drains load the GM node
-XMC11 GMP  NCAS GMPS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
-XMC12 GMN  NCAS GMNS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
+* kept small, as their drains load the GM node, so they run at three
+* times the other cascodes' density on a gate line of their own
+XMC11 GMP  NCASF GMPS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
+XMC12 GMN  NCASF GMNS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
 
 * ------------------------------------------------------------------------------
 * Attenuator to the base-drive pair

@@ -236,6 +236,95 @@ listed below in the same form.
        runs; the bench then runs the transistor tone and one PRBS13Q
        transient.
      - the model bench (rows model_hd3, rlm and model_agreement)
+   * - W1
+     - With 8 mismatch samples at ss_hot the level RLM falls to 0.950 at code
+       0 and the output offset reaches 50 mV. The front end's few instances
+       carry most of the offset.
+     - serious
+     - Not fixed in this revision. The pre-driver pair is now eight devices
+       a side for the crossings (W5), which also averages its offset. The
+       offset cut and its rows are the next revision's work.
+     - pending row ``offset_rows``, to be covered by the offset_sigma and
+       rlm_offset rows
+   * - W2
+     - At 2.85 V the level-shift followers' sinks sit at 0.06 V and the
+       other sinks at 0.17 V to 0.20 V.
+     - serious
+     - Each cascode group has a replica gate line at its own current
+       density (design failures, section 25).
+     - rows sink_headroom, sink_trough and cascode_margin (headroom bench)
+       in both configurations, sink_headroom_mismatch with 20 samples at
+       ss_cold
+   * - W3
+     - At ss_cold the worst of 20 PSRR samples is 31.0 dB at IREF 210 uA and
+       26.6 dB at 220 uA.
+     - serious
+     - The tail's room no longer shrinks below the sinks' knee at IREF
+       +5 %. The IREF tolerance is 200 uA plus or minus 5 %.
+     - psrr row with 20 samples at ss_cold_iref210, ss_hot_iref190 and
+       ff_cold_iref190 (signoff/ketld_crossed.toml); ``make iref`` at plus
+       and minus 10 %
+   * - W4
+     - With VCC up and IREF absent, XQH and XQHT stand 3.15 V with open
+       bases.
+     - serious
+     - A 150 kohm pull-down on IREF and an hv nmos in each helper's
+       collector (design failures, section 27).
+     - rows power_up_open_base, power_up_vce, power_up_mos and
+       power_down_current at ff_cold and ss_hot
+   * - W5
+     - The swing is 1.366 V at res_bcs_hbt_wcs and Q9 peaks at 1.527 V
+       there at 3.15 V.
+     - moderate
+     - Q9 is cascoded and peaks at 0.83 V. The swing is still short after
+       three attempts (design failures, section 28).
+     - rows of signoff/ketld_crossed.toml; pending row
+       ``ketld_crossed:spec:swing``
+   * - W6
+     - Q9 and Q10 peak at 1.48 V with no ripple, and at 1.64 V to 1.67 V
+       with 800 mVppd in.
+     - moderate
+     - Q13 and Q14 cascode them (design failures, section 26).
+     - row vce_front with the supply ripple in the vce bench; ``make
+       overdrive``
+   * - W7
+     - One Nx=1 reference sets every current, so mismatch moves the power
+       by up to 21 % and the tail's VCE to 0.118 V.
+     - moderate
+     - The reference stays one device, because instances at a lower
+       current density would give every current a temperature drift of
+       about 13 % over 0 C to 85 C. The tail's room now holds the
+       reference's spread instead.
+     - row sink_headroom_mismatch (20 samples at ss_cold)
+   * - P1
+     - The tail's room and Q9's 1.5 V pull the pre-driver's drop in
+       opposite ways.
+     - serious
+     - Q9 leaves the constraint through its cascode, and Q1's and Q3's
+       lowest VCE are held.
+     - rows q1_vce_min, q3_vce_min and vce_front in both configurations
+   * - P2
+     - A mean-less-three-sigma RLM row is poorly posed.
+     - serious
+     - The offset is held instead, in the next revision.
+     - pending row ``offset_rows``
+   * - P3
+     - An offset loop would store the pattern's first level as offset.
+     - serious
+     - No loop in this revision. The headroom bench already takes its
+       operating point with the input at rest.
+     - the next revision's benches, if a loop is chosen
+   * - P4
+     - The three revisions' CI time overran its budget.
+     - serious
+     - One budget of 30 minutes for the whole sign-off.
+     - the CI run's time, in the README
+   * - P5
+     - A DAC nonlinearity row with mismatch cannot hold on this kit.
+     - serious
+     - The bias block's row will be the accuracy of its currents, with
+       the nonlinearity printed.
+     - pending row ``bias_drawn``
 
 3 Changes found in design
 =========================
@@ -274,3 +363,11 @@ netlist. The bias cell's reference and helpers carry collector resistors,
 the reference's emitter resistor is 13 % longer, and the tail's follower
 runs at the density of the sinks' helper, so every tail device carries ten
 DAC units.
+
+The third revision holds the bias and levels over IREF, the crossings and
+power-up. The hv cascodes take their gates from replica lines in
+ketld_bias, the pre-driver pair has cascodes from a line 0.2 V below VCC and
+eight devices a side, its collector drop is 0.43 V, the IREF pin has a
+150 kohm pull-down and the helpers' collectors an hv nmos each. The vce
+bench carries the supply ripple, and the crossings and IREF corners form
+signoff/ketld_crossed.toml.

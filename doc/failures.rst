@@ -407,3 +407,80 @@ though its rlm row still fails. The model holds its agreement only near
 the lane's designed operating range. The planted fault is the third slip,
 the pre-driver's emitter resistors at 0.293 um in place of 0.693 um, on
 which the model's RLM falls to 0.934 with the transistors' at 0.942.
+
+25 The sinks ran at their knee at 2.85 V
+=========================================
+
+The headroom bench (benches/headroom.sp) was first run on the lane of commit
+a217598 at 2.85 V. At ss_cold the level-shift followers' sinks XQS11 and
+XQS12 sat at VCE 0.057 V, the pre-driver tail and the DAC sources at 0.17 V
+to 0.19 V and the tail devices at 0.199 V. Every hv cascode shared one gate
+at 0.45 VCC, which is 1.28 V at 2.85 V. The followers' cascodes run at three
+times the others' current density and need 0.2 V more gate, so their sinks
+were left with almost nothing.
+
+Each group of cascodes now has a gate line of its own in ketld_bias. A
+diode-connected replica at the group's current density sits on 3.8 kohm, so
+the sinks under it hold about 0.3 V over every corner instead of a share of
+VCC. The first cut left a clear DAC bit's cascode 0.07 V above VDSAT at
+ss_hot, because its source is set by the switch reference less a VGS. The
+reference moved from 0.6 VCC to 0.65 VCC, which still holds the clear side's
+switches off when a bit is set.
+
+26 Q9 and the tail hung on the same drop
+========================================
+
+Q9's VCE is two VBE less the pre-driver's collector drop, and the tail's room
+is VCC less the same drop and the stack below it. At 0.57 V the drop held Q9
+at 1.48 V at 3.15 V and left the tail 0.199 V at ss_cold and 2.85 V. Q9 and
+Q10 now have cascodes (Q13, Q14) whose bases sit 0.2 V below VCC on a unit
+current, so Q9 sits near one VBE less 0.2 V whatever the drop. The drop is
+then 0.43 V, with R_P and RE_P shortened together to keep the gain, and the
+tail holds 0.33 V at ss_cold. Q9 peaks at 0.83 V in the vce bench at 3.15 V
+and Q1's lowest VCE is 0.54 V at ss_hot.
+
+27 The helpers stood the supply with IREF absent
+================================================
+
+With VCC up and IREF absent, XQH and XQHT held the whole 3.15 V with their
+bases open on the IREF pin. A 150 kohm rhigh now holds the pin low, and it
+takes about 11 uA from the reference, which a 6 % longer XRER allows for.
+Holding the bases alone still leaves 3.15 V across each helper, above the
+3.0 V that any HBT may take, so each helper's collector hangs from VCC
+through an hv nmos whose gate is VCC. In use it drops a VGS, and with IREF
+absent it leaves the helper about 2.5 V.
+
+28 The swing at res_bcs_hbt_wcs
+===============================
+
+At res_bcs_hbt_wcs the swing stays below 1.5 V. The HBT corner moves each
+device's emitter and base resistance by about 30 %, and that resistance is
+a quarter of the degeneration in both the pre-driver and the transconductor.
+The terminations at their low corner take another 5 % of the input. Three
+attempts were run with the pam4 bench at the two opposite crossings
+(``signoff sim signoff/ketld_crossed.toml pam4``, core extracted), each on
+an uncommitted state of the lane that this note's revision commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - res_bcs_hbt_wcs swing
+     - res_wcs_hbt_bcs swing, level RLM
+   * - New level plan, four Q9 devices a side, RE_P 0.52 um
+     - 1.314 V
+     - 1.864 V, 0.956
+   * - Eight Q9 devices a side, RE_P 0.52 um
+     - 1.444 V
+     - 1.948 V, 0.945
+   * - Eight Q9 devices a side, RE_P 0.61 um
+     - 1.329 V
+     - 1.792 V, 0.961
+
+The ratio between the two crossings is 1.36 to 1.41, while a swing of 1.5 V
+at one and an RLM of 0.955 at the other allow about 1.29. Q1 and Q2 keep
+four Nx=5 devices a side in the drawn core, and their emitter resistance is
+the HBT-dependent part that is left. The third attempt is kept, because it
+holds every locked row and the RLM at both crossings, and the swing at
+res_bcs_hbt_wcs stays in ``signoff/pending`` until the core is redrawn
+with more transconductor devices.
