@@ -6,19 +6,13 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LANES   := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP   := tt ss_cold ss_hot ff_cold
-CROSSED := ss_cold_3v15 ff_hot_2v85 res_wcs_hbt_bcs res_bcs_hbt_wcs
-BENCHES := ac bias vce pam4 psrr
 DOUBLER := tt ss_cold ss_hot
 CURVES  := thd_swing/tt pam4/tt ac/tt ac/ss_hot ac/ss_cold ac/ff_cold
 JOBS    ?= 2
 GDS     := build/gds/ketld_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-# options of the crossed runs, by bench
-OPTIONS_vce  := --at vdd=3.15
-OPTIONS_psrr := --samples 0
-
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep crossed doubler power_up kicked curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive doubler power_up kicked curves clean
 
 all: test signoff
 
@@ -87,19 +81,57 @@ sweep: setup layout
 	done; wait
 	$(PYTHON) benches/sweep_report.py $(foreach corner,$(SWEEP),build/sweep/$(corner)/spec/sweep/$(corner))
 
-# Each block's shortest bench at the crossings, JOBS runs at a time. A failed
-# run leaves its log and exit status for the report, which fails it there.
-crossed: setup layout
-	rm -rf build/crossed
-	$(MAKE) --no-print-directory -j$(JOBS) \
-	  $(foreach corner,$(CROSSED),$(foreach bench,$(BENCHES),build/crossed/$(corner)/$(bench).log))
-	$(PYTHON) benches/crossed_report.py build/crossed
+# IREF 10 % low and high at the locked corners, JOBS runs at a time. Each
+# log starts with the command that made it, which the report reads back. A
+# failed run leaves its log and exit status, and the report fails it.
+IREF_DIR         ?= build/iref
+IREF_CORNERS     := tt ss_hot ss_cold ff_cold
+IREF_VALUES      := 1.8e-4 2.2e-4
+IREF_BENCHES     := pam4 vce headroom psrr
+IREF_AT_vce      := --at vdd=3.15
+IREF_AT_headroom := --at vdd=2.85
+IREF_RUNS        := $(foreach corner,$(IREF_CORNERS),$(foreach value,$(IREF_VALUES),\
+                      $(foreach bench,$(IREF_BENCHES),$(corner)/$(value)/$(bench))))
 
-build/crossed/%.log:
+# psrr takes its 20 mismatch samples at ss_cold only
+iref_sim = signoff sim signoff/ketld.toml $(word 3,$(1)) --corner $(word 1,$(1)) --at iref=$(word 2,$(1)) \
+  $(IREF_AT_$(word 3,$(1))) $(if $(filter psrr,$(word 3,$(1))),--samples $(if $(filter ss_cold,$(word 1,$(1))),20,0)) \
+  --out $(IREF_DIR)/$(word 1,$(1))/$(word 2,$(1))/$(word 3,$(1))
+
+iref: setup layout
+	rm -rf $(IREF_DIR)
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(IREF_RUNS),$(IREF_DIR)/$(run).log)
+	$(PYTHON) benches/tolerance_report.py iref $(IREF_DIR) $(IREF_RUNS)
+
+$(IREF_DIR)/%.log:
 	@mkdir -p $(@D)
-	@echo "crossed $(notdir $(@D)) $(notdir $*)"
-	@signoff sim benches/crossed.toml $(notdir $*) --corner $(notdir $(@D)) --out build/crossed/$* \
-	  $(OPTIONS_$(notdir $*)) > $@ 2>&1; echo $$? > build/crossed/$*.status
+	@echo "iref $*"
+	@echo '$$ $(strip $(call iref_sim,$(subst /, ,$*)))' > $@
+	@$(call iref_sim,$(subst /, ,$*)) >> $@ 2>&1; echo $$? > $(IREF_DIR)/$*.status
+
+# The vce bench at twice the input swing and the overdrive bench, both at
+# the locked corners and 3.15 V, JOBS runs at a time. The overdrive runs are
+# the longest, so they go first.
+OVERDRIVE_DIR              ?= build/overdrive
+OVERDRIVE_CORNERS          := tt ss_hot ss_cold ff_cold
+OVERDRIVE_RUNS             := $(foreach corner,$(OVERDRIVE_CORNERS),$(corner)/overdrive) \
+                              $(foreach corner,$(OVERDRIVE_CORNERS),$(corner)/vce)
+OVERDRIVE_AT_vce           := --at vdd=3.15 --at vin_ppd=0.8
+OVERDRIVE_AT_overdrive     := --at vdd=3.15
+
+overdrive_sim = signoff sim signoff/ketld.toml $(word 2,$(1)) --corner $(word 1,$(1)) \
+  $(OVERDRIVE_AT_$(word 2,$(1))) --out $(OVERDRIVE_DIR)/$(word 1,$(1))/$(word 2,$(1))
+
+overdrive: setup layout
+	rm -rf $(OVERDRIVE_DIR)
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(OVERDRIVE_RUNS),$(OVERDRIVE_DIR)/$(run).log)
+	$(PYTHON) benches/tolerance_report.py overdrive $(OVERDRIVE_DIR) $(OVERDRIVE_RUNS)
+
+$(OVERDRIVE_DIR)/%.log:
+	@mkdir -p $(@D)
+	@echo "overdrive $*"
+	@echo '$$ $(strip $(call overdrive_sim,$(subst /, ,$*)))' > $@
+	@$(call overdrive_sim,$(subst /, ,$*)) >> $@ 2>&1; echo $$? > $(OVERDRIVE_DIR)/$*.status
 
 # doubler alone against its base drive, about 2 minutes a corner
 doubler: setup
