@@ -27,9 +27,9 @@ RECORDS = {
              "2.85 V, psrr with 20 mismatch samples at ss_cold and none elsewhere. signoff sim --corner judges "
              "every row of the bench at the named corner, rows that bind at fewer corners in sign-off too"),
     "overdrive": ("overdrive.csv",
-                  "vce with vin_ppd 0.8 V at 3.15 V at tt, ss_hot, ss_cold and ff_cold; overdrive (44 symbols at "
-                  "0.8 V then 88 at 0.4 V, against 0.4 V throughout, codes 0, 16 and 31) at the corners of "
-                  "signoff/ketld_crossed.toml. recovery_pct is the largest output difference from 1 ns after the "
+                  "vce with vin_ppd 0.8 V, and overdrive (44 symbols at 0.8 V then 88 at 0.4 V, against 0.4 V "
+                  "throughout, codes 0, 16 and 31), both at 3.15 V at tt, ss_hot, ss_cold and ff_cold. "
+                  "recovery_pct is the largest output difference from 1 ns after the "
                   "overdrive to the end, over the nominal outer swing, and recovery_ns the time after the overdrive "
                   "until that difference stays within 1 %, which reads 3.14 ns when it never does"),
 }

@@ -28,7 +28,7 @@ The signal flows from left to right in the diagram below.
 
             50 ohm to filtered VCC
    INP/INN --+-- followers Q7,Q8 -- pre-driver Q9,Q10 --+-- followers Q11,Q12 -- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
-                          (RE_P with C_P, R_P)          |                        (RE)      (cascode) (50 ohm to VCC)
+                 (cascodes Q13,Q14, RE_P with C_P, R_P) |                        (RE)      (cascode) (50 ohm to VCC)
                                                         +-- attenuator -- BD --> Q5,Q6 ------^ bases
                                                                                  tail = DAC
    IREF, TRIM4..TRIM0 --> npn mirror with beta helper, 5-bit DAC --> every sink, the DAC and its complement
@@ -42,14 +42,15 @@ The lane is built from three blocks, listed below.
      - Contents
      - View in the sign-off
    * - ketld_pre
-     - input terminations, followers, pre-driver with its peaking capacitor,
-       level shift, attenuator and their sinks
+     - input terminations, followers, cascoded pre-driver with its peaking
+       capacitor, level shift, attenuator and their sinks
      - schematic
    * - ketld_core
      - Q1 to Q6, RE, the 50 ohm loads and R_B, drawn in common centroid
      - extracted layout (capacitance)
    * - ketld_bias
-     - IREF mirror with beta helper, tail sink, 5-bit DAC with cascoded
+     - IREF mirror with beta helpers and the pin's pull-down, replica gate
+       lines for the hv cascodes, tail sink, 5-bit DAC with cascoded
        steering
      - schematic
 
@@ -74,7 +75,8 @@ The pins of the lane are listed below.
        VCC - 0.80 V
    * - IREF
      - input
-     - 200 uA reference current into the pin, which sits at about 1.7 V
+     - 200 uA plus or minus 5 % into the pin, which sits at about 1.7 V.
+       With IREF absent every current is off (power-down).
    * - TRIM4 to TRIM0
      - input
      - static trim code, 0 V or VCC, TRIM4 is the most significant bit, an
@@ -123,17 +125,82 @@ kit's process, passive and HBT corners with supply and temperature.
 
 Every bench drives the lane from a floating source of 50 ohm a side whose
 EMF is twice the input swing, loads each output with 100 fF and feeds IREF
-from a current source. The pattern benches put 50 mVpp of 875 MHz ripple on
-VCC. The vce rows run every corner at 3.15 V.
+from a current source. The pattern benches and the vce bench put 50 mVpp of
+875 MHz ripple on VCC. The vce rows run every corner at 3.15 V, and the
+headroom rows every corner at 2.85 V.
+
+A second configuration (signoff/ketld_crossed.toml) holds the lane's rows at
+the crossings of passives and HBTs that the corners above do not hold, and at
+the ends of the IREF tolerance. Its corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOSFETs
+     - Resistors and capacitors
+     - HBTs
+     - VCC
+     - Temperature
+     - IREF
+   * - ss_cold_3v15
+     - slow
+     - worst case
+     - worst case
+     - 3.15 V
+     - 0 C
+     - 200 uA
+   * - ff_hot_2v85
+     - fast
+     - best case
+     - best case
+     - 2.85 V
+     - 85 C
+     - 200 uA
+   * - res_wcs_hbt_bcs
+     - typical
+     - worst case
+     - best case
+     - 2.85 V
+     - 85 C
+     - 200 uA
+   * - res_bcs_hbt_wcs
+     - typical
+     - best case
+     - worst case
+     - 2.85 V
+     - 0 C
+     - 200 uA
+   * - ss_cold_iref210
+     - slow
+     - worst case
+     - worst case
+     - 2.85 V
+     - 0 C
+     - 210 uA
+   * - ss_hot_iref190
+     - slow
+     - worst case
+     - worst case
+     - 2.85 V
+     - 85 C
+     - 190 uA
+   * - ff_cold_iref190
+     - fast
+     - best case
+     - best case
+     - 3.15 V
+     - 0 C
+     - 190 uA
 
 5 Electrical characteristics
 ============================
 
 The table below gives each row's limit and its worst figure over the
-corners, from ``.ci/run`` on a clean clone of commit 7b41396 (both
-``signoff run`` configurations). The core is simulated from its extracted
-layout and the other two blocks from their schematics. Rows marked "own" are
-the project's, beyond the specification.
+corners, from ``.ci/run`` on a clean clone of commit 6bd4b75 (``signoff
+run`` on signoff/ketld.toml and signoff/ketld_core.toml). The core is
+simulated from its extracted layout and the other two blocks from their
+schematics. Rows marked "own" are the project's, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +212,7 @@ the project's, beyond the specification.
      - Source
    * - thd, THD of a 1 GHz tone at 1.5 Vppd at the trimmed code
      - at most 2 %
-     - 0.370 %
+     - 0.449 %
      - ff_cold
      - transistors
    * - trim_local, THD above the best of the code and its four neighbours
@@ -155,68 +222,123 @@ the project's, beyond the specification.
      - transistors
    * - bw, differential -3 dB bandwidth
      - at least 12 GHz
-     - 17.19 GHz
+     - 17.93 GHz
      - ss_hot (the only corner of the row)
      - transistors
    * - vce, peak VCE of Q1 to Q6 at 3.15 V
      - at most 1.5 V
-     - 1.177 V
+     - 1.173 V
      - ss_cold
      - transistors
    * - psrr, supply rejection at 1 GHz, 20 mismatch samples
      - at least 30 dB
-     - 34.07 dB
-     - ss_cold, sample 19
+     - 36.34 dB
+     - ss_hot, sample 12
      - transistors
    * - power, supply power
      - at most 230 mW
-     - 191.9 mW
+     - 189.9 mW
      - tt (the only corner of the row)
      - transistors
    * - rlm, RLM at 28 GBd PAM4
      - at least 0.95
-     - 0.963
+     - 0.972
      - ss_hot
      - model
    * - model_hd3, HD3 of the model against the transistors at code 16
      - at most 3 dB
-     - 1.80 dB
+     - 0.82 dB
      - ss_hot
      - model and transistors
    * - swing_tt, outer-level swing at 28 GBd
      - at least 1.5 V
-     - 1.661 V
-     - tt, code 31
+     - 1.594 V
+     - tt
      - transistors
    * - swing, outer-level swing at 28 GBd
      - at least 1.5 V
-     - 1.579 V
-     - ss_hot, code 31
+     - 1.544 V
+     - ss_hot
      - transistors
    * - hd3_trimmed (stretch), HD3 after trim
      - at most -40 dBc
-     - -50.3 dBc
+     - -48.8 dBc
      - tt
      - transistors
    * - bias_step (own), base-line overshoot on a 10 % IREF step
      - at most 20 %
-     - 1.33 %
+     - 0.77 %
      - ss_hot
      - transistors
    * - rlm_lane (own), level RLM of the transistor lane at codes 0, 16, 31
      - at least 0.955
-     - 0.963
+     - 0.965
      - ss_hot
      - transistors
    * - model_agreement (own), model RLM less transistor RLM
      - -0.005 to 0.005
-     - -0.0030
-     - ss_cold
+     - 0.0034
+     - ss_hot
      - model and transistors
    * - vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V
      - at most 1.5 V
-     - 1.311 V
+     - 1.335 V
      - ff_cold
+     - transistors
+   * - vce_front (own), peak VCE of Q7 to Q14 at 3.15 V
+     - at most 1.5 V
+     - 1.085 V
+     - ss_cold
+     - transistors
+   * - sink_headroom (own), lowest sink VCE at rest, 2.85 V
+     - at least 0.2 V
+     - 0.276 V
+     - ss_cold
+     - transistors
+   * - sink_headroom_mismatch (own), the same with 20 mismatch samples
+     - at least 0.2 V
+     - 0.241 V
+     - ss_cold, sample 17
+     - transistors
+   * - sink_trough (own), lowest sink VCE through the pattern and the ripple, 2.85 V
+     - at least 0.17 V
+     - 0.275 V
+     - ss_cold
+     - transistors
+   * - cascode_margin (own), smallest VDS above VDSAT of an hv cascode, 2.85 V
+     - at least 0.1 V
+     - 0.189 V
+     - ss_hot
+     - transistors
+   * - q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing, 2.85 V
+     - at least 0.4 V
+     - 0.539 V
+     - ss_hot
+     - transistors
+   * - q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V
+     - at least 0.4 V
+     - 0.720 V
+     - ss_hot
+     - transistors
+   * - power_up_open_base (own), peak VCE of an open-base HBT through power-up
+     - at most 1.5 V
+     - 0.818 V
+     - ff_cold, 3.15 V
+     - transistors
+   * - power_up_vce (own), peak VCE of any HBT through power-up and power-down
+     - at most 3.0 V
+     - 2.620 V
+     - ss_hot, 3.15 V
+     - transistors
+   * - power_up_mos (own), largest VDS, VGD or VGS of any MOSFET
+     - at most 3.0 V
+     - 2.771 V
+     - ss_hot, 3.15 V
+     - transistors
+   * - power_down_current (own), supply current with IREF absent
+     - at most 1 mA
+     - 0.467 mA
+     - ff_cold, 3.15 V
      - transistors
    * - core_out_ff (own), the core's output node with its load
      - at most 220 fF
@@ -229,13 +351,85 @@ planted faults (the outputs crossed in the top cell, a base swapped in the
 core's layout, and the pre-driver's emitter resistors drawn too short) are
 each caught by their rows.
 
+The same run holds the lane's rows at the crossed and IREF corners of
+section 4 (signoff/ketld_crossed.toml). Every row there is met except the
+swing at res_bcs_hbt_wcs (section 9). The worst figures are listed below,
+all on transistors with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - swing
+     - at least 1.5 V
+     - 1.329 V, not met
+     - res_bcs_hbt_wcs
+   * - vce, Q1 to Q6 at 3.15 V
+     - at most 1.5 V
+     - 1.177 V
+     - ss_cold_iref210
+   * - vce_front, Q7 to Q14 at 3.15 V
+     - at most 1.5 V
+     - 1.092 V
+     - ss_cold_iref210
+   * - vce_bias, ketld_bias at 3.15 V
+     - at most 1.5 V
+     - 1.394 V
+     - res_bcs_hbt_wcs
+   * - rlm_lane
+     - at least 0.955
+     - 0.961
+     - res_wcs_hbt_bcs
+   * - psrr, 20 mismatch samples
+     - at least 30 dB
+     - 36.59 dB
+     - ss_hot_iref190, sample 12
+   * - sink_headroom, 2.85 V
+     - at least 0.2 V
+     - 0.262 V
+     - ss_cold_iref210
+   * - sink_trough, 2.85 V
+     - at least 0.17 V
+     - 0.261 V
+     - ss_cold_iref210
+   * - cascode_margin, 2.85 V
+     - at least 0.1 V
+     - 0.192 V
+     - ss_cold_iref210
+   * - q1_vce_min, 2.85 V
+     - at least 0.4 V
+     - 0.504 V
+     - res_wcs_hbt_bcs
+   * - q3_vce_min, 2.85 V
+     - at least 0.4 V
+     - 0.695 V
+     - res_wcs_hbt_bcs
+
+The lane holds every row above with IREF at 200 uA plus or minus 5 %. With
+IREF absent every current is off and the lane draws 0.47 mA at most
+(power_down_current). IREF at plus and minus 10 % is a recorded run (``make
+iref`` at commit 6bd4b75, doc/results/iref_tolerance.csv, the pam4, vce,
+headroom and psrr benches at the four corners of section 4). At 220 uA every
+row holds except the sampled sink headroom at ss_cold, whose worst of 20
+samples is 0.148 V. At 180 uA every row holds except the swing, 1.475 V at
+ss_hot and 1.491 V at ff_cold. The level RLM holds 0.955 at both ends.
+
+At twice the input swing (800 mVppd, 3.15 V, ``make overdrive`` at commit
+6bd4b75, doc/results/overdrive.csv) no HBT passes 1.47 V (Q3 at ss_cold),
+and 1 ns after the overdrive ends the output is within 0.65 % of its
+nominal run's levels at every corner.
+
 6 Typical performance curves
 ============================
 
 The curves below are from ``make curves`` at commit 95ad06d and
 ``make sweep`` at commit 7b41396, and the drawing from ``make plot`` at
 commit 22ffadf, which redraws the committed picture unchanged. The cells
-and the layout are the same at all three commits.
+and the layout are the same at all three commits. They show the lane before
+the bias and level plan of commit 9bb60bc and have not been redrawn since.
 
 .. figure:: results/pam4_eye.png
 
@@ -440,7 +634,7 @@ bisection to the edge pattern's RLM. It grows with the square of frequency,
 so it moves the 1 GHz tone's HD3 by 0.2 dB or less.
 
 The table below gives the model against the transistors at each corner (the
-sign-off run of commit 7b41396; the transistor tone is at code 16 and the
+sign-off run of commit 6bd4b75; the transistor tone is at code 16 and the
 PRBS13Q runs at the code that the model's trim search chooses).
 
 .. list-table::
@@ -454,40 +648,39 @@ PRBS13Q runs at the code that the model's trim search chooses).
      - Swing, model
      - Swing, transistors
    * - tt
-     - -49.55 dBc
-     - -49.81 dBc
-     - 0.9754
-     - 0.9775
-     - 1.693 V
-     - 1.715 V
+     - -48.42 dBc
+     - -48.16 dBc
+     - 0.9762
+     - 0.9768
+     - 1.628 V
+     - 1.627 V
    * - ss_hot
-     - -51.19 dBc
-     - -49.39 dBc
-     - 0.9632
-     - 0.9639
-     - 1.620 V
-     - 1.636 V
+     - -47.15 dBc
+     - -46.33 dBc
+     - 0.9722
+     - 0.9688
+     - 1.580 V
+     - 1.604 V
    * - ss_cold
-     - -53.20 dBc
-     - -52.92 dBc
-     - 0.9718
-     - 0.9748
-     - 1.742 V
-     - 1.767 V
+     - -51.32 dBc
+     - -50.99 dBc
+     - 0.9779
+     - 0.9778
+     - 1.724 V
+     - 1.740 V
    * - ff_cold
-     - -48.03 dBc
-     - -48.37 dBc
-     - 0.9777
-     - 0.9788
-     - 1.662 V
-     - 1.677 V
+     - -46.42 dBc
+     - -46.65 dBc
+     - 0.9778
+     - 0.9781
+     - 1.585 V
+     - 1.594 V
 
 The bench also prints the CPU time of the transistors' PRBS13Q run over the
 model's, measured in the same bench run. It gates nothing and varies with
-the machine's load. It read 113 to 247 at every corner in every run of the
-bench on the present model, so the model runs more than 100 times faster.
-At every corner the model reads an RLM at most 0.003 below the
-transistors', never above. The
+the machine's load. It read 169 to 379 in that run, so the model runs more
+than 100 times faster. The model's RLM lies from 0.0007 below to 0.0034
+above the transistors', inside the 0.005 of the model_agreement row. The
 model holds this agreement only near the lane's designed operating range. A
 lane driven far into compression (an RLM of 0.83) reads 0.92 on the model
 (design failures, section 24).
@@ -509,13 +702,8 @@ The items below are unmet and stand in ``signoff/pending``.
        sections 1, 11 and 12). The doubler alone reads only 0.6 dB to
        0.8 dB below its cascode point at the cancellation condition.
    * - swing at the crossed corner res_bcs_hbt_wcs (0 C, 2.85 V)
-     - 1.366 V
-     - the passive and HBT corners lower the gain together there (design
-       failures, section 13)
-   * - front-end VCE at res_bcs_hbt_wcs and 3.15 V
-     - Q9 at 1.527 V
-     - R_P at its low corner drops less from the IREF-set current
-   * - power-up
-     - XQH and XQHT at 3.15 V with IREF absent
-     - their bases are open on the IREF pin; no fix is in (design failures,
-       section 17)
+     - 1.329 V
+     - missed after three recorded attempts (design failures, section 28).
+       The HBT corner moves the devices' emitter resistance, which is a
+       quarter of the degeneration, and the transconductor's share needs
+       more Q1 devices in the drawn core.

@@ -252,7 +252,8 @@ corners. Larger Q1 (Nx=7) or pre-driver devices (Nx=2) raise the gain at
 the crossing by 0.4 dB and 0.8 dB, but at every other corner too, and
 res_wcs_hbt_bcs already swings 1.95 V. An R_P of 120 ohm (a 0.60 V drop)
 brought Q9 to 1.505 V and the swing to 1.411 V there, but took the tail
-sink at ss_cold to 0.14 V. Both cases are listed in ``signoff/pending``.
+sink at ss_cold to 0.14 V. Both cases were listed in ``signoff/pending``.
+Sections 26 and 28 give what followed.
 
 14 Output wiring of the first drawn core
 ========================================
@@ -324,8 +325,8 @@ ramps with VCC already up (their bases are held by RNBT, so BVCES applies).
 XQR and Q9 and Q10 pass 1.5 V briefly while VCC ramps after IREF. The
 first lane's cells give the same failures. A hold-down on the IREF pin
 would cost reference accuracy, and a cascode on the helpers' collectors
-needs a bias of its own. No fix is in, and the case is listed in
-``signoff/pending``.
+needs a bias of its own. No fix was in at the time. Section 27 gives the
+fix that followed.
 
 18 The vce bench stalled at its last time step
 ==============================================

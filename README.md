@@ -18,7 +18,8 @@ The lane is drawn below as its signal flows.
 ```
         50R to filtered VCC
  INP/INN --+-- EF Q7,Q8 -- pre-driver Q9,Q10 --+-- EF Q11,Q12 ----- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
-                       (RE_P with C_P, R_P)    |                   (RE)        (doubler)  (50R to VCC,
+                    (cascodes Q13,Q14, RE_P    |                   (RE)        (doubler)  (50R to VCC,
+                     with C_P, R_P)            |
                                                +-- attenuator ---- BD --> Q5,Q6 ---^ bases  100 fF)
                                                                          tail = DAC
  IREF, TRIM4..0 --> npn mirror with beta helper, 5-bit DAC --> every sink, DAC and complement current
@@ -26,9 +27,9 @@ The lane is drawn below as its signal flows.
 
 | Cell | File | Contents |
 |---|---|---|
-| ketld_pre | cells/ketld_pre.spice | input terminations, followers, pre-driver with its peaking capacitor, level shift, attenuator, their sinks |
+| ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, level shift, attenuator, their sinks |
 | ketld_core | cells/ketld_core.spice, layout/ketld_core.py | Q1 to Q6, RE, the 50 ohm loads, R_B, drawn in common centroid |
-| ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helper, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
+| ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helpers with the pin's pull-down, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
 | ketld | cells/ketld.spice | the three blocks and their estimated wire loads |
 | ketld_model | model/ketld.va | Verilog-A model with the top cell's pins, fitted at each corner by the model bench |
 
@@ -38,72 +39,111 @@ The ports of the top cell are listed below.
 |---|---|---|
 | INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
 | OUTP, OUTN | output | common mode VCC - 0.80 V, 1.7 Vppd outer swing at full input |
-| IREF | input | 200 uA into the pin, pin at about 1.7 V |
+| IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.7 V; with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | VCC | supply | 3.0 V with the DSP's ripple |
 | VEE | ground | 0 V |
 
 ## 2 Results
 
-The table below is the specification table of the sign-off run named under
-it, with the project's own rows after the specification's. Every bench
-simulates the lane with the core extracted from its layout and the other two
-blocks as schematics. The rlm row is judged on the Verilog-A model, which the
-model bench fits to the transistors at each corner.
+The tables below are the specification tables of the sign-off run named
+under them, with the project's own rows after the specification's. Every
+bench simulates the lane with the core extracted from its layout and the
+other two blocks as schematics. The rlm row is judged on the Verilog-A model,
+which the model bench fits to the transistors at each corner.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.370 % | ff_cold | extracted core |
+| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.449 % | ff_cold | extracted core |
 | trim_local, THD above the best of the code and its four neighbours | at most 1 dB | 0 dB | every corner | extracted core |
-| bw, differential -3 dB bandwidth | at least 12 GHz | 17.19 GHz | ss_hot | extracted core |
-| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.177 V | ss_cold | extracted core |
-| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | 34.07 dB | ss_cold, sample 19 | extracted core |
-| power, supply power | at most 230 mW | 191.9 mW | tt | extracted core |
-| rlm, RLM at 28 GBd PAM4 | at least 0.95 | 0.963 | ss_hot | model, fitted to the extracted lane |
-| model_hd3, model against transistors at code 16 | at most 3 dB | 1.80 dB | ss_hot | model and extracted core |
-| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.661 V | tt, code 31 | extracted core |
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.579 V | ss_hot | extracted core |
-| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -50.3 dBc | tt | extracted core |
-| bias_step (own row), base-line overshoot on an IREF step | at most 20 % | 1.33 % | ss_hot | extracted core |
-| rlm_lane (own row), level RLM of the transistor lane at 28 GBd | at least 0.955 | 0.963 | ss_hot | extracted core |
-| model_agreement (own row), model RLM less transistor RLM at the model's trim code | -0.005 to 0.005 | -0.0030 | ss_cold | model and extracted core |
-| vce_bias (own row), peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.311 V | ff_cold | extracted core |
-| core_out_ff (own row, ketld_core configuration), output node with its load | at most 220 fF | 172.8 fF | ss_hot | extracted core |
+| bw, differential -3 dB bandwidth | at least 12 GHz | 17.93 GHz | ss_hot | extracted core |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.173 V | ss_cold | extracted core |
+| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | 36.34 dB | ss_hot, sample 12 | extracted core |
+| power, supply power | at most 230 mW | 189.9 mW | tt | extracted core |
+| rlm, RLM at 28 GBd PAM4 | at least 0.95 | 0.972 | ss_hot | model, fitted to the extracted lane |
+| model_hd3, model against transistors at code 16 | at most 3 dB | 0.82 dB | ss_hot | model and extracted core |
+| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.594 V | tt | extracted core |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.544 V | ss_hot | extracted core |
+| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -48.8 dBc | tt | extracted core |
+| bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.77 % | ss_hot | extracted core |
+| rlm_lane (own), level RLM of the transistor lane at 28 GBd | at least 0.955 | 0.965 | ss_hot | extracted core |
+| model_agreement (own), model RLM less transistor RLM at the model's trim code | -0.005 to 0.005 | 0.0034 | ss_hot | model and extracted core |
+| vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.335 V | ff_cold | extracted core |
+| vce_front (own), peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.085 V | ss_cold | extracted core |
+| sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.276 V | ss_cold | extracted core |
+| sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | 0.241 V | ss_cold, sample 17 | extracted core |
+| sink_trough (own), lowest sink VCE through the pattern and the ripple, 2.85 V | at least 0.17 V | 0.275 V | ss_cold | extracted core |
+| cascode_margin (own), smallest VDS above VDSAT of every hv cascode, 2.85 V | at least 0.1 V | 0.189 V | ss_hot | extracted core |
+| q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing, 2.85 V | at least 0.4 V | 0.539 V | ss_hot | extracted core |
+| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V | at least 0.4 V | 0.720 V | ss_hot | extracted core |
+| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | 0.818 V | ff_cold | extracted core |
+| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | 2.620 V | ss_hot | extracted core |
+| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | 2.771 V | ss_hot | extracted core |
+| power_down_current (own), supply current with IREF absent | at most 1 mA | 0.467 mA | ff_cold | extracted core |
+| core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 172.8 fF | ss_hot | extracted core |
 
-The figures are from `.ci/run` on a clean clone of commit 7b41396 with an
-empty HOME, which took 7 minutes. `signoff run signoff/ketld.toml` ended
-SIGNOFF PASS with the planted output swap caught by the swing row and the
-planted pre-driver slip caught by the rlm row (the model's RLM falls to
-0.921 to 0.937), and `signoff run signoff/ketld_core.toml` ended SIGNOFF
-PASS with DRC clean, LVS matched and the planted layout fault caught. The
-items that are still unmet are project rows in `signoff/pending`, which
-signoff does not judge; they are listed at the end of this section.
+The crossings of passives and HBTs and the ends of the IREF tolerance
+(200 uA plus or minus 5 %) form signoff/ketld_crossed.toml, whose rows are
+the project's own. Its corners are ss_cold_3v15, ff_hot_2v85,
+res_wcs_hbt_bcs, res_bcs_hbt_wcs, ss_cold at 210 uA, and ss_hot and ff_cold
+at 190 uA.
 
-The model bench reads the model within 1.8 dB of the transistors' HD3 at
-code 16 and its RLM 0.0006 to 0.0030 below theirs, and the model's 28 GBd
-run takes less than a hundredth of the transistors' CPU time (a ratio of
-113 to 247 in every run of the bench on the present model). The trim search on the model
-chooses code 0 at every corner, against codes 0 to 2 on the transistors,
-which costs at most 0.02 dB of THD (doc/results/trim_model.csv).
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.329 V, not met | res_bcs_hbt_wcs |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.177 V | ss_cold_iref210 |
+| vce_front, peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.092 V | ss_cold_iref210 |
+| vce_bias, peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.394 V | res_bcs_hbt_wcs |
+| rlm_lane, level RLM at 28 GBd | at least 0.955 | 0.961 | res_wcs_hbt_bcs |
+| psrr, 20 mismatch samples | at least 30 dB | 36.59 dB | ss_hot_iref190, sample 12 |
+| sink_headroom, 2.85 V | at least 0.2 V | 0.262 V | ss_cold_iref210 |
+| sink_trough, 2.85 V | at least 0.17 V | 0.261 V | ss_cold_iref210 |
+| cascode_margin, 2.85 V | at least 0.1 V | 0.192 V | ss_cold_iref210 |
+| q1_vce_min, 2.85 V | at least 0.4 V | 0.504 V | res_wcs_hbt_bcs |
+| q3_vce_min, 2.85 V | at least 0.4 V | 0.695 V | res_wcs_hbt_bcs |
 
-Beyond the rows, the pam4 bench reads outer swings of 1.58 V (ss_hot) to
-1.77 V (ss_cold), the part of the tail current that follows the supply
-ripple is at most 0.33 %, and the front end (Q7 to Q12) peaks at 1.48 V at
-3.15 V. The recorded runs outside CI are in doc/results: the 32-code HD3
-sweep, the doubler alone against its base drive, the crossed corners, the
-power-up, the kicked transient, the datasheet's typical curves and the trim
-records. In the kicked run (`make kicked`, commit e7862be) every follower is
-back within 0.01 % of its level 1 ns after a 2 mA kick, and NB, NBT and IREF
-decay without ringing (IREF within 3.7 % after 5 ns).
+The figures are from `.ci/run` on a clean clone of commit 6bd4b75 with an
+empty HOME, which took 10.5 minutes on 8 cores. `signoff run
+signoff/ketld.toml` ended SIGNOFF PASS with the planted output swap caught
+by the swing row and the planted pre-driver slip caught by the rlm row, and
+`signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean, LVS
+matched and the planted layout fault caught. `signoff run
+signoff/ketld_crossed.toml` ended SIGNOFF OPEN, its one failing row being
+the swing at res_bcs_hbt_wcs, which stands in `signoff/pending`.
 
-These items are unmet and stand in `signoff/pending`:
+The model bench reads the model within 0.82 dB of the transistors' HD3 at
+code 16 and its RLM from 0.0007 below to 0.0034 above theirs, and the
+model's 28 GBd run takes less than a hundredth of the transistors' CPU time
+(a ratio of 169 to 379). The trim search chooses codes 0 to 8 on the model
+(8 at tt, where HD3 is nearly flat over the codes) and codes 0 to 2 on the
+transistors.
+
+IREF at plus and minus 10 % (`make iref`, doc/results/iref_tolerance.csv)
+keeps every row but two: at 220 uA the sampled sink headroom at ss_cold falls
+to 0.148 V, and at 180 uA the swing falls to 1.475 V at ss_hot. At 800 mVppd
+and 3.15 V (`make overdrive`) no HBT passes 1.47 V, and the output is back
+within 0.65 % of its levels 1 ns after the overdrive.
+
+Beyond the rows, the pam4 bench reads outer swings of 1.54 V (ss_hot) to
+1.74 V, and the pre-driver's Q9 and Q10 peak at 0.83 V at 3.15 V behind
+their cascodes. The recorded runs outside CI are in doc/results: the 32-code
+HD3 sweep, the doubler alone against its base drive, the power-up, the
+kicked transient, the IREF tolerance at plus and minus 10 %, the overdrive
+run, the datasheet's typical curves and the trim records. The records of
+the sweep, the doubler, the kicked run, the curves and the trim codes were
+made on the lane before the present bias and level plan, and each file's
+header names its commit.
+
+These items are unmet or not built yet, and stand in `signoff/pending`:
 
 | Item | Best figure | Reason |
 |---|---|---|
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
-| crossed_swing | 1.366 V at res_bcs_hbt_wcs | passive and HBT corners lower the gain together (design failures, section 13) |
-| crossed_front_vce | Q9 at 1.527 V at res_bcs_hbt_wcs and 3.15 V | R_P at its low corner drops less from the IREF-set current |
-| power_up | XQH and XQHT at 3.15 V with IREF absent | bases open on the IREF pin, no fix in (design failures, section 17) |
+| ketld_crossed:spec:swing | 1.329 V at res_bcs_hbt_wcs | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; missed after three recorded attempts (design failures, section 28) |
+| offset_rows | none yet | the front end's offset cut and its rows are not built yet |
+| characterisation | none yet | return loss, group delay, noise and compression are not built yet |
+| pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
+| four_channel_array | none yet | later work in the specification |
 
 The model departs from the plan in one point. Its dynamic term is fitted to
 a 64-symbol pattern of 28 GBd edges through the whole lane rather than to a
@@ -128,8 +168,9 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make plot` | redraws doc/ketld_core_layout.png from the GDS |
 | `make sweep` | the recorded 32-code HD3 sweep at the four corners, written to doc/results |
 | `make doubler` | the doubler alone against its antiphase drive at tt, ss_cold and ss_hot |
-| `make crossed` | each block's shortest bench at four crossed corners (benches/crossed.toml) |
-| `make power_up` | VCC before IREF and after it, at ff_cold and ss_hot and 3.15 V |
+| `make iref` | IREF at 180 uA and 220 uA at the four locked corners (pam4, vce, headroom and psrr), written to doc/results/iref_tolerance.csv |
+| `make overdrive` | the vce bench at 800 mVppd and the lane's recovery from a doubled input swing, at the four locked corners and 3.15 V, written to doc/results/overdrive.csv |
+| `make power_up` | VCC before IREF and after it, at ff_cold and ss_hot and 3.15 V, written to doc/results/power_up.csv (the same bench holds four rows in sign-off) |
 | `make kicked` | current kicks into the followers and the bias lines at ff_cold |
 | `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
 | `make patterns` | rewrites the benches' source patterns from benches/pattern.py |
