@@ -81,6 +81,15 @@ sweep: setup layout
 	done; wait
 	$(PYTHON) benches/sweep_report.py $(foreach corner,$(SWEEP),build/sweep/$(corner)/spec/sweep/$(corner))
 
+# One recorded run: its log starts with the command, and its exit status is
+# kept beside it. Arguments: the record's name, the command, the folder.
+define logged_run
+	@mkdir -p $(@D)
+	@echo "$(1) $*"
+	@echo '$$ $(strip $(2))' > $@
+	@$(2) >> $@ 2>&1; echo $$? > $(3)/$*.status
+endef
+
 # IREF 10 % low and high at the locked corners, JOBS runs at a time. Each
 # log starts with the command that made it, which the report reads back. A
 # failed run leaves its log and exit status, and the report fails it.
@@ -104,10 +113,7 @@ iref: setup layout
 	$(PYTHON) benches/tolerance_report.py iref $(IREF_DIR) $(IREF_RUNS)
 
 $(IREF_DIR)/%.log:
-	@mkdir -p $(@D)
-	@echo "iref $*"
-	@echo '$$ $(strip $(call iref_sim,$(subst /, ,$*)))' > $@
-	@$(call iref_sim,$(subst /, ,$*)) >> $@ 2>&1; echo $$? > $(IREF_DIR)/$*.status
+	$(call logged_run,iref,$(call iref_sim,$(subst /, ,$*)),$(IREF_DIR))
 
 # The vce bench at twice the input swing and the overdrive bench, both at
 # the locked corners and 3.15 V, JOBS runs at a time. The overdrive runs are
@@ -128,10 +134,7 @@ overdrive: setup layout
 	$(PYTHON) benches/tolerance_report.py overdrive $(OVERDRIVE_DIR) $(OVERDRIVE_RUNS)
 
 $(OVERDRIVE_DIR)/%.log:
-	@mkdir -p $(@D)
-	@echo "overdrive $*"
-	@echo '$$ $(strip $(call overdrive_sim,$(subst /, ,$*)))' > $@
-	@$(call overdrive_sim,$(subst /, ,$*)) >> $@ 2>&1; echo $$? > $(OVERDRIVE_DIR)/$*.status
+	$(call logged_run,overdrive,$(call overdrive_sim,$(subst /, ,$*)),$(OVERDRIVE_DIR))
 
 # doubler alone against its base drive, about 2 minutes a corner
 doubler: setup
