@@ -8,8 +8,12 @@
 * Blocks
 * ------------------------------------------------------------------------------
 XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN ketld_pre
-XCORE  VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN ketld_core
+XCORE  VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN LP LN ketld_core
 XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N ketld_bias
+
+* shunt-peaking coils from VCC to the output loads
+XLP    VCC LP VEE ketld_coil
+XLN    VCC LN VEE ketld_coil
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

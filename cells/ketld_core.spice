@@ -2,7 +2,7 @@
 * ketld_core.spice : breakdown-voltage doubler output core
 * ==============================================================================
 
-.subckt ketld_core VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN
+.subckt ketld_core VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN LP LN
 
 * ------------------------------------------------------------------------------
 * Transconductor
@@ -37,11 +37,12 @@ XQ3B  OUTP B3P  XP   VEE  npn13G2 Nx=8
 XQ4A  OUTN B3N  XN   VEE  npn13G2 Nx=8
 XQ4B  OUTN B3N  XN   VEE  npn13G2 Nx=8
 
-* 50 ohm terminations, rppd so that the gain is a ratio of like resistors
-XRLPA VCC  OUTP VEE  rppd w=10u l=3.58u
-XRLPB VCC  OUTP VEE  rppd w=10u l=3.58u
-XRLNA VCC  OUTN VEE  rppd w=10u l=3.58u
-XRLNB VCC  OUTN VEE  rppd w=10u l=3.58u
+* 50 ohm terminations, rppd so that the gain is a ratio of like resistors.
+* Their supply ends leave as LP and LN for the shunt-peaking coils.
+XRLPA LP   OUTP VEE  rppd w=10u l=3.58u
+XRLPB LP   OUTP VEE  rppd w=10u l=3.58u
+XRLNA LN   OUTN VEE  rppd w=10u l=3.58u
+XRLNB LN   OUTN VEE  rppd w=10u l=3.58u
 
 * ------------------------------------------------------------------------------
 * Base-drive pair
