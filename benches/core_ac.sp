@@ -32,7 +32,8 @@ IB3N   B3N    0      {ib3}
 * ------------------------------------------------------------------------------
 * Core and modulator load
 * ------------------------------------------------------------------------------
-XDUT   VCC 0 GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN ketld_core
+* LP and LN go straight to VCC, so the core is measured without its coils.
+XDUT   VCC 0 GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN VCC VCC ketld_core
 CMP    OUTP   0      {cmod}
 CMN    OUTN   0      {cmod}
 

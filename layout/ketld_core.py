@@ -49,11 +49,18 @@ STUB_W         = 1.0
 # specification, section 2.15), each metal of a stack counted.
 TAIL_H         = 4.0     # TAIL and BDTAIL buses, Metal2 and Metal3
 TAIL_STUB_W    = 9.0     # TAIL takes 32 mA out through its stub
-SUPPLY_H       = 10.0    # VCC bus, Metal3 and Metal4, 39 mA
+SUPPLY_H       = 4.0     # VCC bus, Metal3 and Metal4, 7.2 mA to R_B
+# LP and LN are sized for the 25 mA peak of a side, which a held level keeps,
+# rather than its 16 mA DC. Each arm of a bar carries half of it.
+LN_BAR_H       = 4.0     # Metal2 and Metal3
+LP_BAR_H       = 7.0     # Metal4
+LN_LEAD_W      = 7.0     # Metal2 and Metal3
+LP_LEAD_W      = 13.0    # Metal4
 LINE_W         = 1.0     # input lines
 LINE_GAP       = 3.0     # input lines to the dummy columns
 LEAD_W         = 2.0     # output leads
 LEAD_OFFSET    = 4.0     # output leads from the core's centre line
+LEAD_GAP       = 2.0     # LP and LN leads to the output leads
 BLOCK_GAP      = 6.0     # main block to base-drive block
 TIE_GAP        = 1.0     # dummy to its substrate tie
 TIE_BAR        = (0.9, 1.6)     # dummy's shorting bar beyond its base strip
@@ -457,13 +464,28 @@ for side, column, segments in zip(ORDER, q5_row, rb_row):
     cuts("Via2", overlap(plate, b3_bus[side]))
 
 # ------------------------------------------------------------------------------
-# Supply
+# Supply ends of the loads, and VCC
 # ------------------------------------------------------------------------------
-supply = box(X_MAIN, Y_SUPPLY, X_Q5_END, Y_SUPPLY + SUPPLY_H)
-stack(supply, 3, 4)
-for column in load_row:
+# The LN bar joins the inner columns on Metal2 and Metal3. The LP bar joins the
+# outer columns on Metal4 and passes over it.
+load_pads = {"P": [], "N": []}
+for side, column in zip(ORDER, load_row):
     for segment in column:
-        segment.high_pad(3)
+        load_pads[side].append(segment.high_pad(2 if side == "P" else 3))
+reach = span(load_pads["N"])
+ln_bar = box(reach.left, Y_SUPPLY, reach.right, Y_SUPPLY + LN_BAR_H)
+stack(ln_bar, 2, 3)
+reach = span(load_pads["P"])
+lp_bar = draw("Metal4", box(reach.left, Y_SUPPLY, reach.right, Y_SUPPLY + LP_BAR_H))
+
+# An outer pad holds a single row of cuts, too few for the peak, so its Via2
+# and Via3 fill the bar's whole height.
+for pad in load_pads["P"]:
+    stack(box(pad.left, pad.bottom, pad.right, lp_bar.top), 2, 4)
+
+# VCC bus over the base-drive block only
+supply = box(X_Q5, Y_SUPPLY, X_Q5_END, Y_SUPPLY + SUPPLY_H)
+stack(supply, 3, 4)
 for column in rb_row:
     for segment in column:
         pad = segment.high_pad(3)
@@ -487,7 +509,7 @@ for x in (west, east - RING_W):
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-# inputs and tails leave to the south, outputs to the north
+# inputs and tails leave to the south, outputs and load supplies to the north
 
 # The P lines end at the lower bus on Metal2, and the N lines cross it on Metal3.
 gmp = draw("Metal2", box(x_gmp, south, x_gmp + LINE_W, gm_bus["P"].top))
@@ -511,6 +533,13 @@ for side, offset in (("P", -LEAD_OFFSET), ("N", LEAD_OFFSET)):
     cuts("Via4", overlap(lead, strap))
     leads[side] = lead
 
+# LP beside OUTP on the west, LN beside OUTN on the east
+x_lp = leads["P"].left - LEAD_GAP - LP_LEAD_W
+lp_lead = draw("Metal4", box(x_lp, lp_bar.bottom, x_lp + LP_LEAD_W, north))
+x_ln = leads["N"].right + LEAD_GAP
+ln_lead = box(x_ln, ln_bar.bottom, x_ln + LN_LEAD_W, north)
+stack(ln_lead, 2, 3)
+
 y_pin = south + RING_W / 2
 label("GMP", "Metal2", gmp.center().x, y_pin)
 label("GMN", "Metal3", gmn.center().x, y_pin)
@@ -520,6 +549,8 @@ label("TAIL", "Metal3", tail.center().x, y_pin)
 label("BDTAIL", "Metal3", bdtail.center().x, y_pin)
 label("OUTP", "Metal5", leads["P"].center().x, north - RING_W / 2)
 label("OUTN", "Metal5", leads["N"].center().x, north - RING_W / 2)
+label("LP", "Metal4", lp_lead.center().x, north - RING_W / 2)
+label("LN", "Metal3", ln_lead.center().x, north - RING_W / 2)
 label("VCC", "Metal4", supply.center().x, supply.center().y)
 label("VEE", "Metal1", west + RING_W / 2, (south + north) / 2)
 x_b3 = (X_MAIN_END + PITCH + X_Q5 - PITCH_Q5) / 2
