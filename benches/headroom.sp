@@ -21,7 +21,7 @@ save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.e1) v(xdut.x
 + v(xdut.tail) v(xdut.xpre.e7s) v(xdut.xpre.e8s) v(xdut.xpre.pts) v(xdut.xpre.gmps) v(xdut.xpre.gmns)
 + v(xdut.xpre.es7a) v(xdut.xpre.es7b) v(xdut.xpre.es8a) v(xdut.xpre.es8b)
 + v(xdut.xpre.es9a) v(xdut.xpre.es9b) v(xdut.xpre.es9c) v(xdut.xpre.es9d) v(xdut.xpre.es9e)
-+ v(xdut.xpre.es11a) v(xdut.xpre.es11b) v(xdut.xpre.es11c)
++ v(xdut.xpre.es11a) v(xdut.xpre.es11b) v(xdut.xpre.es11c) v(xdut.xpre.cbs) v(xdut.xpre.ecb)
 + v(xdut.xpre.es12a) v(xdut.xpre.es12b) v(xdut.xpre.es12c)
 + v(xdut.xbias.di) v(xdut.xbias.ei)
 + v(xdut.xbias.d0) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.d3) v(xdut.xbias.d4)
@@ -43,7 +43,7 @@ foreach trim 0 31
   op
 
   * sinks, then the hv cascodes' VDS above VDSAT
-  let sink = vector(38)
+  let sink = vector(39)
   let slot = 0
   foreach emitter es7a es7b
     let sink[slot] = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -65,6 +65,8 @@ foreach trim 0 31
     let sink[slot] = v(xdut.xpre.gmns) - v(xdut.xpre.$emitter)
     let slot = slot + 1
   end
+  let sink[slot] = v(xdut.xpre.cbs) - v(xdut.xpre.ecb)
+  let slot = slot + 1
   let sink[slot] = v(xdut.xbias.di) - v(xdut.xbias.ei)
   let slot = slot + 1
   foreach bit 0 1 2 3
@@ -81,7 +83,7 @@ foreach trim 0 31
   end
   let sink_vce_op_v = vecmin(sink)
 
-  let margin = vector(11)
+  let margin = vector(12)
   let margin[0]  = @n.xdut.xpre.xmc7.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc7.nsg13_hv_nmos[vdss]
   let margin[1]  = @n.xdut.xpre.xmc8.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc8.nsg13_hv_nmos[vdss]
   let margin[2]  = @n.xdut.xpre.xmc9.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc9.nsg13_hv_nmos[vdss]
@@ -93,6 +95,7 @@ foreach trim 0 31
   let margin[8]  = @n.xdut.xbias.xmc2.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc2.nsg13_hv_nmos[vdss]
   let margin[9]  = @n.xdut.xbias.xmc3.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc3.nsg13_hv_nmos[vdss]
   let margin[10] = @n.xdut.xbias.xmc4.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc4.nsg13_hv_nmos[vdss]
+  let margin[11] = @n.xdut.xpre.xmcb.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmcb.nsg13_hv_nmos[vdss]
   let cascode_margin_v = vecmin(margin)
   print sink_vce_op_v cascode_margin_v
 
@@ -116,7 +119,7 @@ foreach trim 0 31
   let q3_vce_min_v = min(q3_low, q4_low)
 
   * every sink through the pattern and the ripple trough
-  let low = vector(38)
+  let low = vector(39)
   let slot = 0
   foreach emitter es7a es7b
     let trace = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -148,6 +151,10 @@ foreach trim 0 31
     let low[slot] = drop
     let slot = slot + 1
   end
+  let trace = v(xdut.xpre.cbs) - v(xdut.xpre.ecb)
+  meas tran drop min trace from=$&tfrom to=$&tstop
+  let low[slot] = drop
+  let slot = slot + 1
   let trace = v(xdut.xbias.di) - v(xdut.xbias.ei)
   meas tran drop min trace from=$&tfrom to=$&tstop
   let low[slot] = drop
