@@ -55,6 +55,13 @@ let bw_ghz  = bw / 1e9
 let peaking_db = peak_db - gain_db
 print bw_ghz peaking_db
 
+* group delay's spread over the PAM4 band
+let delay_ps = -1e12 * deriv(cph((v(outp) - v(outn)) / vin)) / (2 * pi)
+meas ac delay_max max delay_ps from=1e9 to=14e9
+meas ac delay_min min delay_ps from=1e9 to=14e9
+let delay_spread_ps = delay_max - delay_min
+print delay_spread_ps
+
 * base drive against the output at the tone frequency
 let phase   = 180 / pi * (cph(v(outp) - v(outn)) - cph(v(xdut.b3p) - v(xdut.b3n)))
 meas ac b3_phase_deg find phase at=1e9
@@ -77,6 +84,11 @@ let spacing[2] = 2 - 3 * es1
 let spacing[3] = 2 - 3 * es2
 let static_rlm = vecmin(spacing)
 print static_swing_v static_rlm
+
+* overshoot of the full-swing step from the lowest level to the highest
+meas tran step_peak max vout from=$&t0b to=$&t3b
+let step_overshoot_pct = 100 * (step_peak - lev3) / (lev3 - lev0)
+print step_overshoot_pct
 .endc
 
 .end
