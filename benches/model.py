@@ -307,10 +307,12 @@ def fit(setup, ac, static):
     parameters["tzb"], parameters["tb"] = zeros[0], poles[0]
     parameters["tb2"], parameters["qb"] = pairs[0]
 
-    # output node, then the core's pole on the current that reaches it
-    r_l, c_o = lanefit.fit_output(frequency, ac["impedance"], setup["cmod"])
-    parameters["r_l"], parameters["c_o"] = r_l, c_o
-    current = ac["out"] * r_l / ac["impedance"]
+    # output node with its coil, then the core's pole on the current that
+    # the fitted node turns into the measured output
+    r_l, l_o, c_o, output_error = lanefit.fit_output(frequency, ac["impedance"], setup["cmod"], limit=FIT_LIMIT)
+    parameters["r_l"], parameters["l_o"], parameters["c_o"] = r_l, l_o, c_o
+    node = lanefit.output_impedance(frequency, r_l, l_o, c_o + setup["cmod"])
+    current = ac["out"] * r_l / node
     paths = (parameters["a1"] * lanefit.response(frequency, [parameters["tz"]], [],
                                                  [(parameters["t1"], parameters["q1"]), (parameters["t2"], parameters["q2"])])
              + parameters["b1"]
@@ -325,7 +327,8 @@ def fit(setup, ac, static):
     parameters["i_q"] = float(-quiet["supply"][0] - 2 * parameters["i_o"] - setup["iref"])
     parameters["a3d"] = 0.0
 
-    errors = {"gm_fit_error": gm_error, "b3_fit_error": b3_error, "core_fit_error": core_error}
+    errors = {"gm_fit_error": gm_error, "b3_fit_error": b3_error, "output_fit_error": output_error,
+              "core_fit_error": core_error}
     return parameters, errors
 
 
@@ -391,6 +394,7 @@ def main():
         print(f"* fitted {name} = {value:.6g}")
     for name, value in errors.items():
         print(f"{name} = {value:.5f}")
+    print(f"coil_ph = {parameters['l_o'] * 1e12:.2f}")
     print(f"edges_lane_rlm = {edges['level_rlm']:.5f}")
 
     # trim search on the model, HD3 at code 16 on both

@@ -30,6 +30,37 @@ def response(frequency, zeros=(), poles=(), pairs=()):
     return value
 
 
+def least_squares(residual, logs, iterations=200):
+    """Levenberg-Marquardt on the logarithms of the parameters, so every value stays positive.
+
+    residual maps the logarithms to a real vector. Returns (logs, sum of squares).
+    """
+    logs, damping = np.array(logs, dtype=float), 1e-3
+    cost = float(np.sum(residual(logs) ** 2))
+    for _ in range(iterations):
+        base = residual(logs)
+        jacobian = np.empty((base.size, logs.size))
+        for index in range(logs.size):
+            shifted = logs.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ base
+        improved = False
+        while damping < 1e9:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = logs + np.clip(step, -2, 2)
+            trial_cost = float(np.sum(residual(trial) ** 2))
+            if trial_cost < cost:
+                improved = cost - trial_cost > 1e-12 * cost
+                logs, cost, damping = trial, trial_cost, max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        if not improved:
+            break
+    return logs, cost
+
+
 def fit_response(frequency, measured, zeros=(), poles=(), pairs=(), limit=None, iterations=200):
     """Time constants of a unit-gain response fitted to a measured one.
 
@@ -65,56 +96,79 @@ def fit_response(frequency, measured, zeros=(), poles=(), pairs=(), limit=None, 
         error = (value / value[0] - target) / np.abs(target)
         return np.concatenate([error.real, error.imag])
 
-    # Levenberg-Marquardt on the logarithms, so every value stays positive
-    logs, damping = np.log(start), 1e-3
-    cost = float(np.sum(residual(logs) ** 2))
-    for _ in range(iterations):
-        base = residual(logs)
-        jacobian = np.empty((base.size, logs.size))
-        for index in range(logs.size):
-            shifted = logs.copy()
-            shifted[index] += 1e-6
-            jacobian[:, index] = (residual(shifted) - base) / 1e-6
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ base
-        improved = False
-        while damping < 1e9:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial = logs + np.clip(step, -2, 2)
-            trial_cost = float(np.sum(residual(trial) ** 2))
-            if trial_cost < cost:
-                improved = cost - trial_cost > 1e-12 * cost
-                logs, cost, damping = trial, trial_cost, max(damping / 3, 1e-9)
-                break
-            damping *= 4
-        if not improved:
-            break
+    logs, cost = least_squares(residual, np.log(start), iterations)
     found = unpack(logs)
     return (tuple(float(value) for value in found[0]), tuple(float(value) for value in found[1]),
             tuple((float(tau), float(quality)) for tau, quality in found[2]), float(np.sqrt(cost / frequency.size)))
 
 
-def fit_output(frequency, impedance, load):
-    """Resistance and own capacitance of an output node from its impedance.
+def output_impedance(frequency, resistance, inductance, capacitance):
+    """(R + s L) / (1 + s R C + s^2 L C), a load and its coil across the node's capacitance."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (resistance + s * inductance) / (1 + s * resistance * capacitance + s ** 2 * inductance * capacitance)
 
-    impedance is R / (1 + s R (C + load)); the bench's load is taken off.
+
+def fit_output(frequency, impedance, load, coil=True, limit=None, tolerance=0.05):
+    """Load resistance, coil and own capacitance of an output node from its impedance.
+
+    With coil, impedance is (R + s L) / (1 + s R (C + load) + s^2 L (C + load)),
+    fitted up to limit (Hz). R holds the coil's loss with the load's. Without
+    coil, impedance is R / (1 + s R (C + load)) and L is 0. The bench's load
+    is taken off. Returns (R, L, C, rms relative error of the impedance).
     """
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 4:
+        raise FitError("frequency and impedance must be 1-D arrays of the same length")
+    if not (np.all(np.isfinite(impedance)) and np.all(np.isfinite(frequency))) or np.any(impedance == 0):
+        raise FitError("impedance holds a zero, NaN or infinite value")
     resistance = float(1 / (1 / impedance[0]).real)
     if not resistance > 0:
         raise FitError("output resistance is not positive")
     s = 2j * np.pi * frequency
-    # 1/Z = 1/R + s C_total, fitted over the points below five times the pole
-    admittance = 1 / impedance - 1 / resistance
-    near = np.abs(admittance.imag) < 5 / resistance
-    if np.count_nonzero(near) < 4:
-        raise FitError("too few points below the output pole")
-    total = float(np.sum(admittance.imag[near] * (s.imag[near])) / np.sum(s.imag[near] ** 2))
+
+    if not coil:
+        # 1/Z = 1/R + s C_total, fitted over the points below five times the pole
+        admittance = 1 / impedance - 1 / resistance
+        near = np.abs(admittance.imag) < 5 / resistance
+        if np.count_nonzero(near) < 4:
+            raise FitError("too few points below the output pole")
+        total = float(np.sum(admittance.imag[near] * (s.imag[near])) / np.sum(s.imag[near] ** 2))
+        inductance = 0.0
+    else:
+        used = frequency <= (limit if limit is not None else frequency.max())
+        if np.count_nonzero(used) < 4:
+            raise FitError("too few points below the fit's limit")
+        s, measured = s[used], impedance[used]
+
+        # start: Z (1 + s a + s^2 b) = R + s L solved for R, L, a, b, rows weighted by 1/|Z|
+        weight = 1 / np.abs(measured)
+        columns = np.array([np.ones_like(s), s, -measured * s, -measured * s ** 2]).T * weight[:, None]
+        rows = np.concatenate([columns.real, columns.imag])
+        values = np.concatenate([(measured * weight).real, (measured * weight).imag])
+        # Scale the columns to unit norm first, because lstsq otherwise drops
+        # the s^2 column, some 1e22 times the first, as rank-deficient.
+        scale = np.linalg.norm(rows, axis=0)
+        start_r, start_l, start_a, _ = np.linalg.lstsq(rows / scale, values, rcond=None)[0] / scale
+        if not (start_r > 0 and start_l > 0 and start_a > 0):
+            raise FitError("the impedance shows no inductive load across a capacitance")
+
+        def residual(logs):
+            error = (output_impedance(frequency[used], *np.exp(logs)) - measured) / np.abs(measured)
+            return np.concatenate([error.real, error.imag])
+
+        logs, _ = least_squares(residual, np.log([start_r, start_l, start_a / start_r]))
+        resistance, inductance, total = (float(value) for value in np.exp(logs))
+
+    node = output_impedance(frequency, resistance, inductance, total)
+    used = frequency <= (limit if limit is not None else frequency.max())
+    error = float(np.sqrt(np.mean(np.abs((node[used] - impedance[used]) / impedance[used]) ** 2)))
+    if not error <= tolerance:
+        raise FitError(f"output node fits its impedance to {error:.3g} rms, above {tolerance:g}")
     capacitance = total - load
     if not capacitance > 0:
         raise FitError(f"own output capacitance {capacitance:.3g} F is not positive")
-    return resistance, capacitance
+    return resistance, inductance, capacitance, error
 
 
 # ------------------------------------------------------------------------------

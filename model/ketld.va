@@ -12,6 +12,11 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
     // path signals, held as voltages on unit conductances
     electrical TCM, UT1, DT1, UT, DT, UB1, UB, DB, YC;
 
+    // supply ends of the output loads, below the shunt-peaking coils
+    electrical LP, LN;
+    branch (VCC, LP) coil_p;
+    branch (VCC, LN) coil_n;
+
     // input terminations
     parameter real r_in    = 50      from (0:inf);
     parameter real r_cm    = 1e3     from (0:inf);
@@ -46,9 +51,11 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
     // cubic term on the curvature of the core's input (V s^2 / V^3)
     parameter real a3d     = 0;
 
-    // core pole, output load and quiescent currents
+    // core pole, output load with its coil (r_l holds the coil's loss) and
+    // quiescent currents
     parameter real tc      = 3e-12   from (0:inf);
     parameter real r_l     = 50      from (0:inf);
+    parameter real l_o     = 160e-12 from [0:inf);
     parameter real c_o     = 70e-15  from [0:inf);
     parameter real i_o     = 16e-3   from [0:inf);
     parameter real i_q     = 30e-3   from [0:inf);
@@ -107,9 +114,13 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
         I(YC) <+ V(YC) - y;
         I(YC) <+ ddt(tc * V(YC));
 
+        // loads from VCC through the coils
+        V(coil_p)    <+ l_o * ddt(I(coil_p));
+        V(coil_n)    <+ l_o * ddt(I(coil_n));
+        I(LP, OUTP)  <+ V(LP, OUTP) / r_l;
+        I(LN, OUTN)  <+ V(LN, OUTN) / r_l;
+
         // output pair: quiescent current and the signal current into the loads
-        I(VCC, OUTP) <+ V(VCC, OUTP) / r_l;
-        I(VCC, OUTN) <+ V(VCC, OUTN) / r_l;
         I(OUTP, VEE) <+ i_o - V(YC) / (2 * r_l) + ddt(c_o * V(OUTP, VEE));
         I(OUTN, VEE) <+ i_o + V(YC) / (2 * r_l) + ddt(c_o * V(OUTN, VEE));
 

@@ -42,18 +42,59 @@ def test_fit_refuses_bad_input():
         lanefit.fit_response(FREQUENCY, np.ones(FREQUENCY.size), poles=[-1e-12])
 
 
-def test_output_node():
+def test_output_node_without_coil():
     s = 2j * np.pi * FREQUENCY
     impedance = 50 / (1 + s * 50 * (80e-15 + 100e-15))
-    resistance, capacitance = lanefit.fit_output(FREQUENCY, impedance, 100e-15)
+    resistance, inductance, capacitance, _ = lanefit.fit_output(FREQUENCY, impedance, 100e-15, coil=False)
     assert resistance == pytest.approx(50)
+    assert inductance == 0
     assert capacitance == pytest.approx(80e-15, rel=1e-6)
 
 
 def test_output_node_without_own_capacitance_fails():
     s = 2j * np.pi * FREQUENCY
     with pytest.raises(lanefit.FitError):
-        lanefit.fit_output(FREQUENCY, 50 / (1 + s * 50 * 90e-15), 100e-15)
+        lanefit.fit_output(FREQUENCY, 50 / (1 + s * 50 * 90e-15), 100e-15, coil=False)
+
+
+def test_output_impedance_of_known_node():
+    s = 2j * np.pi * 20e9
+    expected = (51 + s * 160e-12) / (1 + s * 51 * 185e-15 + s ** 2 * 160e-12 * 185e-15)
+    value = lanefit.output_impedance([0.0, 20e9], 51, 160e-12, 185e-15)
+    assert value[0] == pytest.approx(51)
+    assert value[1] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("resistance, inductance, capacitance", [(51, 160e-12, 85e-15), (38, 90e-12, 30e-15)])
+def test_output_node_with_coil(resistance, inductance, capacitance):
+    impedance = lanefit.output_impedance(FREQUENCY, resistance, inductance, capacitance + 100e-15)
+    found = lanefit.fit_output(FREQUENCY, impedance, 100e-15, limit=60e9)
+    assert found[:3] == pytest.approx((resistance, inductance, capacitance), rel=1e-6)
+    assert found[3] < 1e-6
+
+
+def test_output_node_with_coil_refuses_garbled_impedance():
+    impedance = lanefit.output_impedance(FREQUENCY, 51, 160e-12, 185e-15)
+    noise = np.random.default_rng(7).normal(size=(2, FREQUENCY.size))
+    garbled = [impedance[::-1], np.conj(impedance), -impedance, impedance * (1 + 0.3 * (noise[0] + 1j * noise[1])),
+               51 / (1 + 2j * np.pi * FREQUENCY * 51 * 185e-15)]
+    for value in garbled:
+        with pytest.raises(lanefit.FitError):
+            lanefit.fit_output(FREQUENCY, value, 100e-15, limit=60e9)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0])
+def test_output_node_with_coil_refuses_non_finite_impedance(bad):
+    impedance = lanefit.output_impedance(FREQUENCY, 51, 160e-12, 185e-15)
+    impedance[20] = bad
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_output(FREQUENCY, impedance, 100e-15, limit=60e9)
+
+
+def test_output_node_with_coil_needs_own_capacitance():
+    impedance = lanefit.output_impedance(FREQUENCY, 51, 160e-12, 90e-15)
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_output(FREQUENCY, impedance, 100e-15, limit=60e9)
 
 
 def test_odd_polynomial_ignores_even_part():
