@@ -88,7 +88,7 @@ CAPACITORS = {"cap_cmim": 2, "cap_rfcmim": 3, "cparasitic": 2}
 # A resistor of 1 Gohm or more is taken as such a tie and holds nothing.
 LEAK = 1e9
 
-PRIMITIVES = {"r": "resistor", "c": "capacitor", "v": "vsource", "i": "isource"}
+PRIMITIVES = {"r": "resistor", "c": "capacitor", "l": "inductor", "v": "vsource", "i": "isource"}
 
 # cards that add no element
 IGNORED_CARDS = {".param", ".option", ".options", ".temp", ".global", ".model", ".end"}
@@ -217,7 +217,10 @@ def leaf_kind(element, nodes):
     if model in ("resistor", "rparasitic"):
         if "r" not in element.params:
             raise NetlistError(f"{element.where}: {element.name} has no resistance")
-        if spice_number(element.params["r"], element.where) >= LEAK:
+        # A value written as an expression is a schematic's own resistor; the
+        # extractor's ties are literal numbers.
+        value = element.params["r"]
+        if not (value.startswith("{") and value.endswith("}")) and spice_number(value, element.where) >= LEAK:
             kind = "leak"
     return kind
 
@@ -258,10 +261,10 @@ def read_deck(text, source, includes=()):
 # ------------------------------------------------------------------------------
 
 def held_nodes(leaves):
-    """Nodes that resistors and voltage sources alone tie to ground."""
+    """Nodes that resistors, coils and voltage sources alone tie to ground."""
     links = defaultdict(set)
     for leaf in leaves:
-        if leaf.kind in ("resistor", "vsource"):
+        if leaf.kind in ("resistor", "inductor", "vsource"):
             first, second = leaf.nodes[:2]
             links[first].add(second)
             links[second].add(first)

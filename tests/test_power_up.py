@@ -46,6 +46,21 @@ def test_base_held_to_vcc_and_floating_source():
     assert power_up.open_bases(read("power_up_vcc.cir", text)) == []
 
 
+def test_base_held_through_coil():
+    # a shunt-peaking coil is a DC path like a resistor
+    text = "title\nVCC VCC 0 dc 3\nL1 VCC B1 1n\nL2 B2 VCC 1n\nC1 B2 0 1p\nXQ1 VCC B1 E1 0 npn13G2 Nx=1\n" \
+           "XQ2 VCC B2 E2 0 npn13G2 Nx=1\nC2 B3 0 1p\nXQ3 VCC B3 E3 0 npn13G2 Nx=1\n.end\n"
+    top, cells = power_up.read_netlist(text, "inline", title=True)
+    leaves = power_up.flatten(top, cells)
+    assert {leaf.name: leaf.kind for leaf in leaves}["l1"] == "inductor"
+    assert power_up.open_bases(leaves) == ["xq3"]
+
+    # a loss written as an expression holds; a literal 1e15 tie does not
+    text = text.replace("L1 VCC B1 1n", "R1 VCC B1 {2*rs}").replace("L2 B2 VCC 1n", "R2 B2 VCC 1e15")
+    top, cells = power_up.read_netlist(text, "inline", title=True)
+    assert power_up.open_bases(power_up.flatten(top, cells)) == ["xq2", "xq3"]
+
+
 def test_base_between_emitter_and_mosfet_is_open():
     leaves = read("power_up_open.cir")
     assert power_up.open_bases(leaves) == ["xq2", "xq3"]
@@ -58,7 +73,7 @@ def test_unknown_device_raises():
         read("power_up_unknown.cir")
 
 
-@pytest.mark.parametrize("line", ["Q1 VCC B1 0 npnmodel", "XQ1 VCC B1 0 npn13G2 Nx=1", "L1 B1 0 1n"])
+@pytest.mark.parametrize("line", ["Q1 VCC B1 0 npnmodel", "XQ1 VCC B1 0 npn13G2 Nx=1", "E1 B1 0 B2 0 1"])
 def test_unknown_element_or_wrong_terminals_raise(line):
     with pytest.raises(NetlistError):
         power_up.read_deck(f"title\nVCC VCC 0 dc 3\n{line}\n.end\n", "inline")
@@ -91,7 +106,7 @@ def test_spice_numbers():
 
 def test_schematic_lane_reads():
     # the bench's own deck on the schematic cells, no simulation
-    cells = [ROOT / "cells" / name for name in ("ketld_pre.spice", "ketld_core.spice", "ketld_bias.spice")]
+    cells = [ROOT / "cells" / name for name in ("ketld_pre.spice", "ketld_core.spice", "ketld_bias.spice", "ketld_coil.spice")]
     text = "".join(path.read_text() for path in cells)
     netlist = ROOT / "cells" / "ketld.spice"
     deck = power_up.build_deck("vcc_first", "open", "header.spice", "netlist.spice")
