@@ -12,7 +12,7 @@ JOBS    ?= 2
 GDS     := build/gds/ketld_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive doubler power_up kicked curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked curves clean
 
 all: test signoff
 
@@ -28,6 +28,7 @@ test: setup
 # bench source patterns, generated and committed
 patterns:
 	$(PYTHON) benches/pattern.py
+	$(PYTHON) benches/array_pattern.py
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -135,6 +136,25 @@ overdrive: setup layout
 
 $(OVERDRIVE_DIR)/%.log:
 	$(call logged_run,overdrive,$(call overdrive_sim,$(subst /, ,$*)),$(OVERDRIVE_DIR))
+
+# Every coil at Q 5 and Q 20: the array's AC runs at three corners and the
+# victim bench at ss_hot, JOBS runs at a time. The victim runs are the
+# longest, so they go first.
+COIL_DIR         ?= build/coil_q
+COIL_VALUES      := 5 20
+COIL_RUNS        := $(foreach value,$(COIL_VALUES),ss_hot/$(value)/array_victim) \
+                    $(foreach corner,tt ss_hot ff_cold,$(foreach value,$(COIL_VALUES),$(corner)/$(value)/array_ac))
+
+coil_sim = signoff sim signoff/ketld_array.toml $(word 3,$(1)) --corner $(word 1,$(1)) --at coil_q=$(word 2,$(1)) \
+  --out $(COIL_DIR)/$(word 1,$(1))/$(word 2,$(1))/$(word 3,$(1))
+
+coil_q: setup layout
+	rm -rf $(COIL_DIR)
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(COIL_RUNS),$(COIL_DIR)/$(run).log)
+	$(PYTHON) benches/tolerance_report.py coil_q $(COIL_DIR) $(COIL_RUNS)
+
+$(COIL_DIR)/%.log:
+	$(call logged_run,coil_q,$(call coil_sim,$(subst /, ,$*)),$(COIL_DIR))
 
 # doubler alone against its base drive, about 2 minutes a corner
 doubler: setup

@@ -1,7 +1,7 @@
 # ==============================================================================
 # tolerance_report.py : figures and row verdicts of signoff sim runs
 # ==============================================================================
-"""Usage: python3 benches/tolerance_report.py iref|overdrive FOLDER RUN... ; writes doc/results/NAME.csv
+"""Usage: python3 benches/tolerance_report.py iref|overdrive|coil_q FOLDER RUN... ; writes doc/results/NAME.csv
 
 Each RUN is CORNER/.../BENCH under FOLDER. FOLDER/RUN.log starts with the line
 "$ signoff sim ..." that made it, and FOLDER/RUN.status holds its exit status."""
@@ -32,6 +32,11 @@ RECORDS = {
                   "recovery_pct is the largest output difference from 1 ns after the "
                   "overdrive to the end, over the nominal outer swing, and recovery_ns the time after the overdrive "
                   "until that difference stays within 1 %, which reads 3.14 ns when it never does"),
+    "coil_q": ("coil_q.csv",
+               "Every coil at Q 5 and Q 20 at 14 GHz, against the stated 10: array_ac (bandwidth, peaking and "
+               "crosstalk of each lane) at tt, ss_hot and ff_cold, and array_victim (level RLM of lane 2 with "
+               "quiet and running aggressors) at ss_hot. signoff sim --corner judges every row of the bench at "
+               "the named corner, rows that bind at fewer corners in sign-off too"),
 }
 
 HEADER = ["corner", "conditions", "bench", "kind", "name", "least", "greatest", "value", "unit", "limit", "status",
