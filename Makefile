@@ -2,17 +2,18 @@
 # Makefile : KETLD build, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-LANES   := $(filter-out %.limits.toml,$(CONFIGS))
-SWEEP   := tt ss_cold ss_hot ff_cold
-DOUBLER := tt ss_cold ss_hot
-CURVES  := thd_swing/tt pam4/tt ac/tt ac/ss_hot ac/ss_cold ac/ff_cold
-JOBS    ?= 2
-GDS     := build/gds/ketld_core.gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+PYTHON       ?= python3
+CONFIGS      := $(wildcard signoff/*.toml)
+LANES        := $(filter-out %.limits.toml,$(CONFIGS))
+SWEEP        := tt ss_cold ss_hot ff_cold
+DOUBLER      := tt ss_cold ss_hot
+CURVES       := thd_swing/tt pam4/tt ac/tt ac/ss_hot ac/ss_cold ac/ff_cold
+ARRAY_CURVES := array_ac/tt array_ac/ss_hot array_ac/ff_cold
+JOBS         ?= 2
+GDS          := build/gds/ketld_core.gds
+KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked curves array_curves clean
 
 all: test signoff
 
@@ -189,11 +190,27 @@ curves: setup layout
 	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(CURVES),build/curves/$(run).log)
 	$(PYTHON) benches/curves_report.py build/curves
 
-build/curves/%.log:
+# One curve run, BENCH/CORNER under the folder. Arguments: the record's
+# name, the configuration, the folder.
+define curve_run
 	@mkdir -p $(@D)
-	@echo "curves $*"
-	@signoff sim signoff/ketld.toml $(notdir $(@D)) --corner $(notdir $*) --out build/curves/$* > $@ 2>&1; \
-	  echo $$? > build/curves/$*.status
+	@echo "$(1) $*"
+	@signoff sim $(2) $(notdir $(@D)) --corner $(notdir $*) --out $(3)/$* > $@ 2>&1; \
+	  echo $$? > $(3)/$*.status
+endef
+
+build/curves/%.log:
+	$(call curve_run,curves,signoff/ketld.toml,build/curves)
+
+# Array curves (lane 2 driven alone, its response at three corners and its
+# crosstalk at two), JOBS runs at a time, about a minute a run
+array_curves: setup layout
+	rm -rf build/array_curves
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(ARRAY_CURVES),build/array_curves/$(run).log)
+	$(PYTHON) benches/array_curves_report.py build/array_curves
+
+build/array_curves/%.log:
+	$(call curve_run,array_curves,signoff/ketld_array.toml,build/array_curves)
 
 clean:
 	rm -rf build

@@ -31,6 +31,12 @@ foreach lane 1 2 3 4
   alter vsig$lane acmag = 1
   ac dec 40 100e6 60e9
 
+  * lane 2 alone, for the recorded curves (make array_curves)
+  if $lane = 2
+    write array_ac.raw v(inp_1) v(inn_1) v(outp_1) v(outn_1) v(inp_2) v(inn_2) v(outp_2) v(outn_2)
+    + v(inp_3) v(inn_3) v(outp_3) v(outn_3) v(inp_4) v(inn_4) v(outp_4) v(outn_4)
+  end
+
   * driven lane, from its pins
   let vout = v(outp_$lane) - v(outn_$lane)
   let gain = db(vout / (v(inp_$lane) - v(inn_$lane)))
