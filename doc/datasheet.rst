@@ -14,6 +14,8 @@ degenerated pair (Q1, Q2) under a cascode pair (Q3, Q4) whose bases are
 driven in antiphase by a second, inverting pair (Q5, Q6), so that the output
 swing is shared across the two npn13G2 devices of each side. A 5-bit current
 DAC sets the tail of the inverting pair and with it the antiphase drive.
+Each output's 50 ohm load hangs from VCC through a lumped shunt-peaking
+coil. Four lanes side by side form the array of section 9.
 
 The lane has no logic. The five trim pins drive the DAC's steering switches
 directly, so no logic bench or digital flow belongs to it. A Verilog-A model
@@ -28,12 +30,12 @@ The signal flows from left to right in the diagram below.
 
             50 ohm to filtered VCC
    INP/INN --+-- followers Q7,Q8 -- pre-driver Q9,Q10 --+-- followers Q11,Q12 -- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
-                 (cascodes Q13,Q14, RE_P with C_P, R_P) |                        (RE)      (cascode) (50 ohm to VCC)
+                 (cascodes Q13,Q14, RE_P with C_P, R_P) |                        (RE)      (cascode) (50 ohm and coil to VCC)
                                                         +-- attenuator -- BD --> Q5,Q6 ------^ bases
                                                                                  tail = DAC
    IREF, TRIM4..TRIM0 --> npn mirror with beta helper, 5-bit DAC --> every sink, the DAC and its complement
 
-The lane is built from three blocks, listed below.
+The lane is built from three blocks and its two coils, listed below.
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +55,10 @@ The lane is built from three blocks, listed below.
        lines for the hv cascodes, tail sink, 5-bit DAC with cascoded
        steering
      - schematic
+   * - ketld_coil
+     - one shunt-peaking coil, 170 pH with its loss at Q 10 and 4 fF to VEE
+       at each end, between VCC and a load's supply end (LP or LN)
+     - lumped model, not drawn
 
 3 Pins
 ======
@@ -71,8 +77,8 @@ The pins of the lane are listed below.
        side, for an AC-coupled source
    * - OUTP, OUTN
      - output
-     - differential output, 50 ohm to VCC on each side, common mode
-       VCC - 0.80 V
+     - differential output, 50 ohm in series with a 170 pH coil to VCC on
+       each side, common mode VCC - 0.81 V
    * - IREF
      - input
      - 200 uA plus or minus 5 % into the pin, which sits at about 1.7 V.
@@ -353,7 +359,7 @@ each caught by their rows.
 
 The same run holds the lane's rows at the crossed and IREF corners of
 section 4 (signoff/ketld_crossed.toml). Every row there is met except the
-swing at res_bcs_hbt_wcs (section 9). The worst figures are listed below,
+swing at res_bcs_hbt_wcs (section 10). The worst figures are listed below,
 all on transistors with the core extracted.
 
 .. list-table::
@@ -481,7 +487,7 @@ bench.
 ----------------------------------
 
 On this kit the code does not trim HD3 by the 10 dB that the plan asked
-for, and the row is listed as unmet in section 9. What it sets is the split
+for, and the row is listed as unmet in section 10. What it sets is the split
 of the output swing between the transconductor and its cascode. The table
 below gives the code's measured effect at codes 0, 16 and 31 (HD3 from
 ``make sweep`` at commit 7b41396, RLM and swing from the pam4 bench and peak
@@ -619,11 +625,14 @@ events. Its equations are:
 * odd transfer: y = a1 ut + a3 ut^3 + a5 ut^5 + a7 ut^7 + vb (b1 + b3 ut^2
   + b5 ut^4 + b7 ut^6) + a3d ut^2 d^2ut/dt^2;
 * output: y through the core's pole tc, as a differential current y / r_l
-  into r_l to VCC and c_o on each side, with i_o of quiescent current a side.
+  into r_l in series with the coil l_o to VCC and c_o on each side, with
+  i_o of quiescent current a side. r_l holds the coil's loss, and l_o is an
+  effective value that takes in the capacitance at the coil's load end.
 
 The model bench (benches/model.py) fits every parameter at each corner from
 three block runs of the transistor lane: the responses to the core's inputs
-and to B3 with the output's impedance, the static transfer at codes 0, 8,
+and to B3 with the output's impedance (fitted as (r_l + s l_o) / (1 + s r_l
+c + s^2 l_o c), with c the node's whole capacitance), the static transfer at codes 0, 8,
 16, 24 and 31 as a staircase of 200 ps levels (short against the HBTs'
 thermal time constants), and a 64-symbol de Bruijn pattern at 28 GBd, which
 holds every full-swing edge. With the static terms alone the model read an
@@ -685,8 +694,155 @@ model holds this agreement only near the lane's designed operating range. A
 lane driven far into compression (an RLM of 0.83) reads 0.92 on the model
 (design failures, section 24).
 
-9 Figures not met
+9 Four-lane array
 =================
+
+9.1 Description
+---------------
+
+The array (cells/ketld_array.spice) places four lanes side by side at a
+250 um pitch. Each lane keeps its own IREF and trim pins, so each is
+trimmed by its own search and powered down by removing its own IREF. The
+lanes share the on-die VCC and VEE rails, the substrate and the DSP's
+ripple. Each lane has its own VCC and VEE pad, and between neighbours the
+rails are 250 um of TopMetal2, 27.5 um wide (0.1 ohm, held as the kit's
+Rparasitic). Each lane carries about 20 pF of cap_cmim from its VCC to its
+VEE in series with an rppd of 7.6 ohm to 8.9 ohm, which damps the supply
+loop through the two pads.
+
+The array's pins are those of the lane with the lane's number appended,
+listed below for lane k (1 to 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP_k, INN_k
+     - input
+     - lane k's differential input, as INP and INN of section 3
+   * - OUTP_k, OUTN_k
+     - output
+     - lane k's differential output, as OUTP and OUTN
+   * - IREF_k
+     - input
+     - lane k's reference current; with it absent lane k is powered down
+   * - TRIM4_k to TRIM0_k
+     - input
+     - lane k's trim code
+   * - VCC_k, VEE_k
+     - supply
+     - lane k's supply pad and ground pad, joined on the die to the
+       neighbours' rails
+
+9.2 Shunt-peaking coils
+-----------------------
+
+The kit has no coil model for ngspice and its extraction gives no
+inductance, so each coil is a lumped model (cells/ketld_coil.spice) with the
+stated values below, and it is not drawn. The coil is sized with the
+pre-driver's peaking capacitor against the extracted output node, for
+bandwidth at ss_hot and peaking at ff_cold (design failures, sections 31
+and 32).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - inductance
+     - 170 pH
+   * - Q at 14 GHz
+     - 10, held over temperature (1.50 ohm in series)
+   * - capacitance to VEE
+     - 4 fF at each end
+   * - assumed geometry
+     - one layer of TopMetal2, 1.5 turns, 5 um wide, about 48 um across,
+       inner end taken out on TopMetal1; about 0.5 ohm at DC
+   * - coupling to the same-side coil of the next lane
+     - 0.005 at 250 um, and 0.0006 to the lane after it
+   * - DC drop
+     - 24 mV at 16 mA
+
+9.3 Array characteristics
+-------------------------
+
+The table below gives the array's rows (signoff/ketld_array.toml, the
+project's own) with their worst figures from ``signoff run
+signoff/ketld_array.toml`` at commit 85e4571, core extracted. Lane 2 is the
+victim and the lane that is powered down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - array_bw, differential -3 dB bandwidth of each lane in the array
+     - at least 20 GHz
+     - 22.49 GHz
+     - ss_hot
+   * - array_peaking, gain peaking above the gain at 100 MHz
+     - at most 1 dB
+     - 0.64 dB
+     - ff_cold (0.0001 dB at tt)
+   * - xtalk_adjacent, victim's over an adjacent aggressor's output, 1 GHz to 20 GHz
+     - at most -35 dB
+     - -52.7 dB
+     - ff_cold (-56.1 dB at ss_hot)
+   * - xtalk_next, the same from a next-but-one aggressor
+     - at most -35 dB
+     - -71.1 dB
+     - ff_cold (-74.6 dB at ss_hot)
+   * - victim_rlm, level RLM with three aggressors running PRBS13Q
+     - at least 0.955
+     - 0.9659
+     - ss_hot, code 16
+   * - victim_rlm_change, the same less with quiet aggressors
+     - -0.005 to 0.005
+     - 0.0000
+     - ss_hot, code 16
+   * - array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples
+     - at least 30 dB
+     - 33.2 dB
+     - ss_hot, sample 3
+   * - supply_peak, ripple between a lane's rails over the package-side ripple
+     - at most 2
+     - 1.50
+     - ff_cold
+   * - array_power, four lanes at rest
+     - at most 920 mW
+     - 759.2 mW
+     - tt
+   * - down_current, supply current of a lane with IREF absent, three running
+     - at most 1 mA
+     - 0.320 mA
+     - ss_hot
+   * - down_output, that lane's differential output
+     - at most 20 mVpp
+     - 4.05 mV
+     - ss_hot
+
+The victim's aggressors run PRBS13Q shifted by 1171, 2903 and 5237 symbols,
+so none runs in step with the victim or with another. With them running the
+victim's fit residual rises from 8.09 mV to 8.30 mV and its swing falls from
+1.669 V to 1.667 V. The supply resonance through the two pads lies at
+0.84 GHz at tt, 0.79 GHz at ss_hot and ss_cold and 0.89 GHz at ff_cold, with
+the die's ripple at most 1.41, 1.34, 1.34 and 1.50 times the package-side
+ripple.
+
+Crosstalk has three paths. The coils' coupling is in every run. The shared
+rails and package carry one lane's supply current into another's supply,
+which the lane's supply rejection then attenuates, and this path is in the
+victim's transient and is bounded by the array_psrr row; the AC runs of the
+crosstalk rows hold no mismatch, so they see the coil path alone. The
+substrate couples the HBTs' collectors, and the kit has no substrate
+network, so that path is not simulated.
+
+10 Figures not met
+==================
 
 The items below are unmet and stand in ``signoff/pending``.
 
@@ -702,8 +858,18 @@ The items below are unmet and stand in ``signoff/pending``.
        sections 1, 11 and 12). The doubler alone reads only 0.6 dB to
        0.8 dB below its cascode point at the cancellation condition.
    * - swing at the crossed corner res_bcs_hbt_wcs (0 C, 2.85 V)
-     - 1.329 V
-     - missed after three recorded attempts (design failures, section 28).
-       The HBT corner moves the devices' emitter resistance, which is a
-       quarter of the degeneration, and the transconductor's share needs
-       more Q1 devices in the drawn core.
+     - 1.470 V at code 31, 1.487 V at code 16
+     - missed after three recorded attempts before the coils, which raised
+       it from 1.329 V (design failures, section 28). The HBT corner moves
+       the devices' emitter resistance, which is a quarter of the
+       degeneration. A swing setting with its search is the planned fix.
+   * - swing setting, its search and the hot crossing
+     - not built
+     - the pins SW1 and SW0, the search that chooses a setting, the
+       crossing res_bcs_hbt_wcs at 85 C and the gain recovered over
+       temperature are not built yet
+   * - offset rows, characterisation, drawn pre-driver and bias
+     - not built
+     - the front end's offset cut and its rows, the input return loss,
+       group delay, noise and compression, and the layouts of ketld_pre
+       and ketld_bias are not built yet

@@ -325,6 +325,54 @@ listed below in the same form.
      - The bias block's row will be the accuracy of its currents, with
        the nonlinearity printed.
      - pending row ``bias_drawn``
+   * - A1
+     - At res_bcs_hbt_wcs at 85 C the swing reads 1.21 V to 1.25 V with the
+       core extracted, because re grows with temperature, so a fixed gain
+       cannot give 1.5 V there and an RLM of 0.955 at the opposite crossing.
+     - serious
+     - The hot crossing joins the crossed configuration, the gain that re
+       loses with temperature is recovered, and a swing setting on two pins
+       is chosen by a search. Not built yet. The coils raise the swing at
+       the cold crossing to 1.470 V (design failures, section 28).
+     - the crossed swing and rlm_lane rows at the chosen setting, not
+       built yet; pending rows ``ketld_crossed:spec:swing`` and
+       ``swing_setting``
+   * - A2
+     - A search on small-signal gain stops on a setting that gives 1.468 V
+       at 28 GBd where its gain predicts 1.574 V.
+     - serious
+     - The search measures the outer swing at full input and code 31, and
+       aims above 1.5 V by its measured ratio to the pam4 bench and the
+       stated drift. Not built yet.
+     - the search's command bench and its tests, not built yet; pending
+       row ``swing_setting``
+   * - A3
+     - 160 pH at Q 10 with the 8.5 um peaking capacitor peaks by 1.55 dB at
+       ff_cold.
+     - moderate
+     - The coil and the capacitor are sized together on the extracted core:
+       170 pH and 7.8 um (design failures, sections 31 and 32).
+     - rows array_bw and array_peaking of signoff/ketld_array.toml; the ac
+       bench prints the peaking, the group delay's spread and the step
+       overshoot; ``make coil_q`` at Q 5 and Q 20
+   * - A4
+     - The supply loop through both pads resonates with the decoupling at
+       1.13 GHz, and undamped it multiplies the ripple on the die by 4.7 at
+       1 GHz.
+     - moderate
+     - About 20 pF of cap_cmim a lane in series with an rppd of 7.6 ohm to
+       8.9 ohm. The resonance moves to 0.79 GHz to 0.89 GHz with a peak of
+       1.34 to 1.50.
+     - rows array_psrr (20 samples, every locked corner) and supply_peak
+   * - A5
+     - Aggressors shifted by thirds of the pattern put one in step with the
+       victim, where it reads as gain, so the RLM change measures alignment.
+     - moderate
+     - Shifts of 1171, 2903 and 5237 symbols, none equal and no set adding
+       up to whole patterns, and the change of the RLM and of the fit
+       residual between quiet and running aggressors.
+     - rows victim_rlm and victim_rlm_change; tests/test_array.py holds the
+       shifts
 
 3 Changes found in design
 =========================
@@ -371,3 +419,9 @@ eight devices a side, its collector drop is 0.43 V, the IREF pin has a
 150 kohm pull-down and the helpers' collectors an hv nmos each. The vce
 bench carries the supply ripple, and the crossings and IREF corners form
 signoff/ketld_crossed.toml.
+
+The fourth revision hangs each output load from VCC through a lumped
+TopMetal2 coil of 170 pH at Q 10, so ketld_core brings out the loads'
+supply ends (LP, LN), and the pre-driver's peaking capacitor shrinks from
+8.5 um to 7.8 um. Four such lanes form the array on shared rails with
+damped decoupling, judged by signoff/ketld_array.toml.

@@ -485,3 +485,95 @@ the HBT-dependent part that is left. The third attempt is kept, because it
 holds every locked row and the RLM at both crossings, and the swing at
 res_bcs_hbt_wcs stays in ``signoff/pending`` until the core is redrawn
 with more transconductor devices.
+
+The shunt-peaking coils raise the swing at the slow corners. With them in
+(commit 788f71f), the pam4 bench of the crossed configuration reads 1.470 V to 1.520 V at res_bcs_hbt_wcs, two of
+its three codes still under 1.5 V, and 1.590 V at ff_hot_2v85, which had
+read 1.432 V to 1.474 V before the coils (CI run of commit 14c3268). The
+swing setting of the architecture, section 12, is the planned fix for what
+remains.
+
+29 The coil's loss could not use the kit's wire resistor
+========================================================
+
+The first coil cell wrote its series loss as the kit's Rparasitic. Sign-off
+resolves a listed cell's subcircuits among the kit's devices and the other
+cells, and Rparasitic is neither, so every bench stopped before ngspice ran.
+The loss is now a plain resistor inside the coil's lumped model, which is
+what Rparasitic holds anyway, with its value from the stated Q. Its first
+value, written as an expression of pi, also stopped ngspice, whose
+parameter expressions do not know pi; the constant 2 pi 14 GHz is written
+out.
+
+30 Coupling between coils cannot be written inside a subcircuit
+===============================================================
+
+ngspice resolves a K element only from the top level of a deck. Inside
+ketld_array, a coupling of ``L.XLANE1.XLP.LCOIL`` to its neighbour stops
+with "coupling to non-existent inductor", because the name is prefixed with
+the instance's own path a second time. The same line at the top level
+works. The coils' coupling therefore stands in the array's fixture
+(benches/array.inc), beside the package, with a comment saying why.
+
+31 The first coil cost RLM at the slow corner
+=============================================
+
+With 160 pH at Q 10 and the pre-driver's 8.5 um peaking capacitor, the
+pam4 bench at ss_hot read a swing of 1.704 V and a level RLM of 0.9645 at
+code 16, against 1.544 V to 1.604 V and 0.965 to 0.969 without coils
+(design runs on a configuration whose core was the extracted netlist with
+its loads split by hand, working tree of commit 2a6dfa9). The coils raise
+the main cursor at 28 GBd, and the extra swing costs RLM as its square,
+while the peaking capacitor that carried the output pole still stripped the
+pre-driver's degeneration on the edges. The capacitor and the coil were
+then sized together: 7.4 um, 7.8 um and 8.5 um against 170 pH to 240 pH for
+bandwidth at ss_hot, peaking at ff_cold and tt, and group delay. The
+7.8 um capacitor with 180 pH read 0.9677 at ss_hot and 21.4 GHz on that
+netlist.
+
+32 The drawn LP and LN bars raised the peaking
+==============================================
+
+The redrawn core joins the outer load segments (LP) on Metal4 over the
+inner ones' bar (LN), and the extraction finds 15.2 fF between them. LP and
+LN swing in antiphase, so that capacitance loads the coils' load ends twice
+over. At 180 pH with the 7.8 um capacitor the peaking at ff_cold rose from
+0.42 dB on the hand-split netlist to 0.87 dB on the drawn core, close to the
+array's 1 dB row. The coil was cut to 170 pH, which reads 0.64 dB at ff_cold
+and 22.5 GHz at ss_hot on the drawn core (ac bench, commit 788f71f).
+
+33 The command benches did not see the coil
+===========================================
+
+The coil joined the configuration as a cell of its own, but each command
+bench lists the cells of its own netlist, and those lists still held three
+blocks. The model bench's netlist therefore had no ketld_coil and ngspice
+stopped on an unknown subcircuit. Every command bench now lists ketld_coil.
+The power-up bench, which reads the netlist itself to find open bases, also
+refused the coil's inductor and its loss written as an expression. It now
+reads an inductor as a DC path, and a resistance written as an expression
+as a schematic's own resistor, since the extractor's leakage ties are
+literal numbers.
+
+34 An RC fit missed the output node with its coil
+=================================================
+
+The model bench fitted the output node as R / (1 + s R C). On the node with
+its coil that form reads C short by about L / R^2, near 60 fF, and misses the
+measured impedance by 6 % to 13 % rms up to 60 GHz. The fit is now
+(R + s L) / (1 + s R C + s^2 L C), which comes within 0.2 % to 0.4 %, and the
+model's swing error on the PRBS13Q run fell from -3.9 % to -8.6 % down to
++1.2 % to -2.5 % (model bench at the four corners, working tree of commit
+788f71f).
+
+35 The powered-down lane's current took in the ripple
+=====================================================
+
+The array's powered-down lane first read 0.383 mA, averaged over 2 ns that
+held 1.75 periods of the 875 MHz ripple, so the ripple's current into the
+lane's capacitances did not average out. The bench now averages over two
+whole ripple periods and reads 0.320 mA at ss_hot. Two traps of ngspice's
+control language met on the way: ``$lane[`` is read as an index into a
+list, so ``alter @vsig$lane[acmag]`` left every source at zero (``alter
+vsig$lane acmag = 1`` works), and no variable is substituted inside an
+``@`` device path, so the straps' currents are written out lane by lane.

@@ -10,6 +10,9 @@ shared across the npn13G2 stack, and a 5-bit current DAC sets that drive.
 The lane has no logic: the five trim pins drive the DAC's steering switches
 directly, so no logic bench or digital flow is built. The datasheet is
 doc/datasheet.rst, and a Verilog-A model of the lane is model/ketld.va.
+Each output's 50 ohm load hangs from VCC through a lumped shunt-peaking
+coil, and four lanes on shared supply rails form the array that the
+specification asks for as later work.
 
 ## 1 Block diagram
 
@@ -18,7 +21,7 @@ The lane is drawn below as its signal flows.
 ```
         50R to filtered VCC
  INP/INN --+-- EF Q7,Q8 -- pre-driver Q9,Q10 --+-- EF Q11,Q12 ----- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
-                    (cascodes Q13,Q14, RE_P    |                   (RE)        (doubler)  (50R to VCC,
+                    (cascodes Q13,Q14, RE_P    |                   (RE)        (doubler)  (50R and coil to VCC,
                      with C_P, R_P)            |
                                                +-- attenuator ---- BD --> Q5,Q6 ---^ bases  100 fF)
                                                                          tail = DAC
@@ -30,7 +33,9 @@ The lane is drawn below as its signal flows.
 | ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, level shift, attenuator, their sinks |
 | ketld_core | cells/ketld_core.spice, layout/ketld_core.py | Q1 to Q6, RE, the 50 ohm loads, R_B, drawn in common centroid |
 | ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helpers with the pin's pull-down, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
-| ketld | cells/ketld.spice | the three blocks and their estimated wire loads |
+| ketld_coil | cells/ketld_coil.spice | lumped shunt-peaking coil, 170 pH at Q 10, between VCC and a load's supply end |
+| ketld | cells/ketld.spice | the three blocks, the two coils and their estimated wire loads |
+| ketld_array | cells/ketld_array.spice | four lanes on shared VCC and VEE rails with damped decoupling; benches/array.inc adds the package and the coils' coupling |
 | ketld_model | model/ketld.va | Verilog-A model with the top cell's pins, fitted at each corner by the model bench |
 
 The ports of the top cell are listed below.
@@ -38,7 +43,7 @@ The ports of the top cell are listed below.
 | Port | Direction | Level at typical |
 |---|---|---|
 | INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
-| OUTP, OUTN | output | common mode VCC - 0.80 V, 1.7 Vppd outer swing at full input |
+| OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.65 V to 1.87 V outer swing at full input over the corners |
 | IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.7 V; with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | VCC | supply | 3.0 V with the DSP's ripple |
@@ -170,10 +175,11 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make doubler` | the doubler alone against its antiphase drive at tt, ss_cold and ss_hot |
 | `make iref` | IREF at 180 uA and 220 uA at the four locked corners (pam4, vce, headroom and psrr), written to doc/results/iref_tolerance.csv |
 | `make overdrive` | the vce bench at 800 mVppd and the lane's recovery from a doubled input swing, at the four locked corners and 3.15 V, written to doc/results/overdrive.csv |
+| `make coil_q` | every coil at Q 5 and Q 20: the array's AC runs at tt, ss_hot and ff_cold and its victim bench at ss_hot, written to doc/results/coil_q.csv |
 | `make power_up` | VCC before IREF and after it, at ff_cold and ss_hot and 3.15 V, written to doc/results/power_up.csv (the same bench holds four rows in sign-off) |
 | `make kicked` | current kicks into the followers and the bias lines at ff_cold |
 | `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
-| `make patterns` | rewrites the benches' source patterns from benches/pattern.py |
+| `make patterns` | rewrites the benches' source patterns from benches/pattern.py and benches/array_pattern.py |
 
 CI (`.ci/run`) installs the packages, runs the tests, compiles the model,
 checks that the committed patterns match their generator and then runs
