@@ -841,6 +841,55 @@ crosstalk rows hold no mismatch, so they see the coil path alone. The
 substrate couples the HBTs' collectors, and the kit has no substrate
 network, so that path is not simulated.
 
+9.4 Coil quality and curves
+---------------------------
+
+Every array row holds with the coils at Q 5 and at Q 20 as well (``make
+coil_q`` at commit 15a6b13, doc/results/coil_q.csv). The figures that move
+are listed below against the stated Q of 10 (section 9.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Q 5
+     - Q 10
+     - Q 20
+   * - bandwidth at ss_hot
+     - 21.30 GHz
+     - 22.49 GHz
+     - 23.11 GHz
+   * - peaking at ff_cold
+     - 0.35 dB
+     - 0.64 dB
+     - 0.81 dB
+   * - adjacent crosstalk at ff_cold
+     - -53.3 dB
+     - -52.7 dB
+     - -52.4 dB
+   * - victim level RLM at ss_hot, running aggressors
+     - 0.9660
+     - 0.9659
+     - 0.9667
+   * - its change from quiet aggressors
+     - +0.00006
+     - 0.00000
+     - -0.00002
+
+The curves below are from ``make array_curves`` at commit 15a6b13, with
+lane 2 driven alone in the array at code 16.
+
+.. figure:: results/array_response.png
+
+   Differential gain of lane 2 from its pins. The bandwidth is 22.5 GHz at
+   ss_hot, 32.7 GHz at tt and 38.5 GHz at ff_cold.
+
+.. figure:: results/array_crosstalk.png
+
+   Crosstalk from lane 2 into the other lanes, against the -35 dB limit
+   from 1 GHz to 20 GHz. It rises with frequency and is worst at the top of
+   the band, -52.7 dB into an adjacent lane at ff_cold.
+
 10 Figures not met
 ==================
 

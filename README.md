@@ -176,6 +176,7 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make iref` | IREF at 180 uA and 220 uA at the four locked corners (pam4, vce, headroom and psrr), written to doc/results/iref_tolerance.csv |
 | `make overdrive` | the vce bench at 800 mVppd and the lane's recovery from a doubled input swing, at the four locked corners and 3.15 V, written to doc/results/overdrive.csv |
 | `make coil_q` | every coil at Q 5 and Q 20: the array's AC runs at tt, ss_hot and ff_cold and its victim bench at ss_hot, written to doc/results/coil_q.csv |
+| `make array_curves` | the datasheet's array curves: lane 2's response at tt, ss_hot and ff_cold and its crosstalk at ss_hot and ff_cold, written to doc/results |
 | `make power_up` | VCC before IREF and after it, at ff_cold and ss_hot and 3.15 V, written to doc/results/power_up.csv (the same bench holds four rows in sign-off) |
 | `make kicked` | current kicks into the followers and the bias lines at ff_cold |
 | `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
