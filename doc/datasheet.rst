@@ -203,10 +203,10 @@ the ends of the IREF tolerance. Its corners are listed below.
 ============================
 
 The table below gives each row's limit and its worst figure over the
-corners, from ``.ci/run`` on a clean clone of commit 6bd4b75 (``signoff
+corners, from ``.ci/run`` on a clean clone of commit eff7da4 (``signoff
 run`` on signoff/ketld.toml and signoff/ketld_core.toml). The core is
-simulated from its extracted layout and the other two blocks from their
-schematics. Rows marked "own" are the project's, beyond the specification.
+simulated from its extracted layout, the other two blocks from their
+schematics and the coils as their lumped model. Rows marked "own" are the project's, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,7 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - Source
    * - thd, THD of a 1 GHz tone at 1.5 Vppd at the trimmed code
      - at most 2 %
-     - 0.449 %
+     - 0.418 %
      - ff_cold
      - transistors
    * - trim_local, THD above the best of the code and its four neighbours
@@ -228,17 +228,17 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - bw, differential -3 dB bandwidth
      - at least 12 GHz
-     - 17.93 GHz
+     - 22.51 GHz
      - ss_hot (the only corner of the row)
      - transistors
    * - vce, peak VCE of Q1 to Q6 at 3.15 V
      - at most 1.5 V
-     - 1.173 V
-     - ss_cold
+     - 1.209 V
+     - ff_cold
      - transistors
    * - psrr, supply rejection at 1 GHz, 20 mismatch samples
      - at least 30 dB
-     - 36.34 dB
+     - 36.16 dB
      - ss_hot, sample 12
      - transistors
    * - power, supply power
@@ -248,27 +248,27 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - rlm, RLM at 28 GBd PAM4
      - at least 0.95
-     - 0.972
-     - ss_hot
+     - 0.967
+     - ff_cold
      - model
    * - model_hd3, HD3 of the model against the transistors at code 16
      - at most 3 dB
-     - 0.82 dB
+     - 0.90 dB
      - ss_hot
      - model and transistors
    * - swing_tt, outer-level swing at 28 GBd
      - at least 1.5 V
-     - 1.594 V
+     - 1.738 V
      - tt
      - transistors
    * - swing, outer-level swing at 28 GBd
      - at least 1.5 V
-     - 1.544 V
+     - 1.648 V
      - ss_hot
      - transistors
    * - hd3_trimmed (stretch), HD3 after trim
      - at most -40 dBc
-     - -48.8 dBc
+     - -49.4 dBc
      - tt
      - transistors
    * - bias_step (own), base-line overshoot on a 10 % IREF step
@@ -283,8 +283,8 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - model_agreement (own), model RLM less transistor RLM
      - -0.005 to 0.005
-     - 0.0034
-     - ss_hot
+     - -0.0040
+     - ff_cold
      - model and transistors
    * - vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V
      - at most 1.5 V
@@ -293,7 +293,7 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - vce_front (own), peak VCE of Q7 to Q14 at 3.15 V
      - at most 1.5 V
-     - 1.085 V
+     - 1.074 V
      - ss_cold
      - transistors
    * - sink_headroom (own), lowest sink VCE at rest, 2.85 V
@@ -323,12 +323,12 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V
      - at least 0.4 V
-     - 0.720 V
+     - 0.697 V
      - ss_hot
      - transistors
    * - power_up_open_base (own), peak VCE of an open-base HBT through power-up
      - at most 1.5 V
-     - 0.818 V
+     - 0.820 V
      - ff_cold, 3.15 V
      - transistors
    * - power_up_vce (own), peak VCE of any HBT through power-up and power-down
@@ -348,7 +348,7 @@ schematics. Rows marked "own" are the project's, beyond the specification.
      - transistors
    * - core_out_ff (own), the core's output node with its load
      - at most 220 fF
-     - 172.8 fF
+     - 172.0 fF
      - ss_hot
      - extracted core alone
 
@@ -371,15 +371,15 @@ all on transistors with the core extracted.
      - Corner
    * - swing
      - at least 1.5 V
-     - 1.329 V, not met
+     - 1.470 V, not met
      - res_bcs_hbt_wcs
    * - vce, Q1 to Q6 at 3.15 V
      - at most 1.5 V
-     - 1.177 V
-     - ss_cold_iref210
+     - 1.196 V
+     - ff_cold_iref190
    * - vce_front, Q7 to Q14 at 3.15 V
      - at most 1.5 V
-     - 1.092 V
+     - 1.079 V
      - ss_cold_iref210
    * - vce_bias, ketld_bias at 3.15 V
      - at most 1.5 V
@@ -387,11 +387,11 @@ all on transistors with the core extracted.
      - res_bcs_hbt_wcs
    * - rlm_lane
      - at least 0.955
-     - 0.961
+     - 0.957
      - res_wcs_hbt_bcs
    * - psrr, 20 mismatch samples
      - at least 30 dB
-     - 36.59 dB
+     - 36.41 dB
      - ss_hot_iref190, sample 12
    * - sink_headroom, 2.85 V
      - at least 0.2 V
@@ -407,11 +407,11 @@ all on transistors with the core extracted.
      - ss_cold_iref210
    * - q1_vce_min, 2.85 V
      - at least 0.4 V
-     - 0.504 V
+     - 0.503 V
      - res_wcs_hbt_bcs
    * - q3_vce_min, 2.85 V
      - at least 0.4 V
-     - 0.695 V
+     - 0.671 V
      - res_wcs_hbt_bcs
 
 The lane holds every row above with IREF at 200 uA plus or minus 5 %. With
@@ -432,10 +432,10 @@ nominal run's levels at every corner.
 ============================
 
 The curves below are from ``make curves`` at commit 95ad06d and
-``make sweep`` at commit 7b41396, and the drawing from ``make plot`` at
-commit 22ffadf, which redraws the committed picture unchanged. The cells
-and the layout are the same at all three commits. They show the lane before
-the bias and level plan of commit 9bb60bc and have not been redrawn since.
+``make sweep`` at commit 7b41396, whose cells are the same. They show the
+lane before the bias and level plan of commit 9bb60bc and before the coils,
+and have not been redrawn since. The drawing of the core is from ``make
+plot`` on the layout of commit c78c55d, with LP and LN.
 
 .. figure:: results/pam4_eye.png
 
@@ -460,7 +460,8 @@ the bias and level plan of commit 9bb60bc and have not been redrawn since.
 .. figure:: ketld_core_layout.png
 
    The drawn core, Q1 to Q6 in common centroid with their resistors, as
-   extracted for every bench.
+   extracted for every bench. LP and LN leave on the north side beside
+   OUTP and OUTN.
 
 7 Trim
 ======
@@ -643,7 +644,7 @@ bisection to the edge pattern's RLM. It grows with the square of frequency,
 so it moves the 1 GHz tone's HD3 by 0.2 dB or less.
 
 The table below gives the model against the transistors at each corner (the
-sign-off run of commit 6bd4b75; the transistor tone is at code 16 and the
+sign-off run of commit eff7da4; the transistor tone is at code 16 and the
 PRBS13Q runs at the code that the model's trim search chooses).
 
 .. list-table::
@@ -657,38 +658,38 @@ PRBS13Q runs at the code that the model's trim search chooses).
      - Swing, model
      - Swing, transistors
    * - tt
-     - -48.42 dBc
-     - -48.16 dBc
-     - 0.9762
-     - 0.9768
-     - 1.628 V
-     - 1.627 V
+     - -48.79 dBc
+     - -48.71 dBc
+     - 0.9692
+     - 0.9721
+     - 1.790 V
+     - 1.738 V
    * - ss_hot
-     - -47.15 dBc
-     - -46.33 dBc
-     - 0.9722
-     - 0.9688
-     - 1.580 V
-     - 1.604 V
+     - -47.88 dBc
+     - -46.99 dBc
+     - 0.9704
+     - 0.9677
+     - 1.702 V
+     - 1.711 V
    * - ss_cold
-     - -51.32 dBc
-     - -50.99 dBc
-     - 0.9779
-     - 0.9778
-     - 1.724 V
-     - 1.740 V
-   * - ff_cold
-     - -46.42 dBc
-     - -46.65 dBc
-     - 0.9778
+     - -51.61 dBc
+     - -51.47 dBc
+     - 0.9763
      - 0.9781
-     - 1.585 V
-     - 1.594 V
+     - 1.864 V
+     - 1.864 V
+   * - ff_cold
+     - -46.77 dBc
+     - -47.28 dBc
+     - 0.9674
+     - 0.9715
+     - 1.798 V
+     - 1.809 V
 
 The bench also prints the CPU time of the transistors' PRBS13Q run over the
 model's, measured in the same bench run. It gates nothing and varies with
-the machine's load. It read 169 to 379 in that run, so the model runs more
-than 100 times faster. The model's RLM lies from 0.0007 below to 0.0034
+the machine's load. It read 158 to 325 in that run, so the model runs more
+than 100 times faster. The model's RLM lies from 0.0040 below to 0.0027
 above the transistors', inside the 0.005 of the model_agreement row. The
 model holds this agreement only near the lane's designed operating range. A
 lane driven far into compression (an RLM of 0.83) reads 0.92 on the model
@@ -769,8 +770,8 @@ and 32).
 -------------------------
 
 The table below gives the array's rows (signoff/ketld_array.toml, the
-project's own) with their worst figures from ``signoff run
-signoff/ketld_array.toml`` at commit 85e4571, core extracted. Lane 2 is the
+project's own) with their worst figures from ``.ci/run`` on a clean clone
+of commit eff7da4, core extracted. Lane 2 is the
 victim and the lane that is powered down.
 
 .. list-table::

@@ -53,39 +53,40 @@ The ports of the top cell are listed below.
 
 The tables below are the specification tables of the sign-off run named
 under them, with the project's own rows after the specification's. Every
-bench simulates the lane with the core extracted from its layout and the
-other two blocks as schematics. The rlm row is judged on the Verilog-A model,
-which the model bench fits to the transistors at each corner.
+bench simulates the lane with the core extracted from its layout, the
+other two blocks as schematics and the coils as their lumped model. The rlm
+row is judged on the Verilog-A model, which the model bench fits to the
+transistors at each corner.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.449 % | ff_cold | extracted core |
+| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.418 % | ff_cold | extracted core |
 | trim_local, THD above the best of the code and its four neighbours | at most 1 dB | 0 dB | every corner | extracted core |
-| bw, differential -3 dB bandwidth | at least 12 GHz | 17.93 GHz | ss_hot | extracted core |
-| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.173 V | ss_cold | extracted core |
-| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | 36.34 dB | ss_hot, sample 12 | extracted core |
+| bw, differential -3 dB bandwidth | at least 12 GHz | 22.51 GHz | ss_hot | extracted core |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.209 V | ff_cold | extracted core |
+| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | 36.16 dB | ss_hot, sample 12 | extracted core |
 | power, supply power | at most 230 mW | 189.9 mW | tt | extracted core |
-| rlm, RLM at 28 GBd PAM4 | at least 0.95 | 0.972 | ss_hot | model, fitted to the extracted lane |
-| model_hd3, model against transistors at code 16 | at most 3 dB | 0.82 dB | ss_hot | model and extracted core |
-| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.594 V | tt | extracted core |
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.544 V | ss_hot | extracted core |
-| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -48.8 dBc | tt | extracted core |
+| rlm, RLM at 28 GBd PAM4 | at least 0.95 | 0.967 | ff_cold | model, fitted to the extracted lane |
+| model_hd3, model against transistors at code 16 | at most 3 dB | 0.90 dB | ss_hot | model and extracted core |
+| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.738 V | tt | extracted core |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.648 V | ss_hot | extracted core |
+| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -49.4 dBc | tt | extracted core |
 | bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.77 % | ss_hot | extracted core |
 | rlm_lane (own), level RLM of the transistor lane at 28 GBd | at least 0.955 | 0.965 | ss_hot | extracted core |
-| model_agreement (own), model RLM less transistor RLM at the model's trim code | -0.005 to 0.005 | 0.0034 | ss_hot | model and extracted core |
+| model_agreement (own), model RLM less transistor RLM at the model's trim code | -0.005 to 0.005 | -0.0040 | ff_cold | model and extracted core |
 | vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.335 V | ff_cold | extracted core |
-| vce_front (own), peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.085 V | ss_cold | extracted core |
+| vce_front (own), peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.074 V | ss_cold | extracted core |
 | sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.276 V | ss_cold | extracted core |
 | sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | 0.241 V | ss_cold, sample 17 | extracted core |
 | sink_trough (own), lowest sink VCE through the pattern and the ripple, 2.85 V | at least 0.17 V | 0.275 V | ss_cold | extracted core |
 | cascode_margin (own), smallest VDS above VDSAT of every hv cascode, 2.85 V | at least 0.1 V | 0.189 V | ss_hot | extracted core |
 | q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing, 2.85 V | at least 0.4 V | 0.539 V | ss_hot | extracted core |
-| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V | at least 0.4 V | 0.720 V | ss_hot | extracted core |
-| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | 0.818 V | ff_cold | extracted core |
+| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V | at least 0.4 V | 0.697 V | ss_hot | extracted core |
+| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | 0.820 V | ff_cold | extracted core |
 | power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | 2.620 V | ss_hot | extracted core |
 | power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | 2.771 V | ss_hot | extracted core |
 | power_down_current (own), supply current with IREF absent | at most 1 mA | 0.467 mA | ff_cold | extracted core |
-| core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 172.8 fF | ss_hot | extracted core |
+| core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 172.0 fF | ss_hot | extracted core |
 
 The crossings of passives and HBTs and the ends of the IREF tolerance
 (200 uA plus or minus 5 %) form signoff/ketld_crossed.toml, whose rows are
@@ -95,60 +96,94 @@ at 190 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.329 V, not met | res_bcs_hbt_wcs |
-| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.177 V | ss_cold_iref210 |
-| vce_front, peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.092 V | ss_cold_iref210 |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.470 V, not met | res_bcs_hbt_wcs |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.196 V | ff_cold_iref190 |
+| vce_front, peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.079 V | ss_cold_iref210 |
 | vce_bias, peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.394 V | res_bcs_hbt_wcs |
-| rlm_lane, level RLM at 28 GBd | at least 0.955 | 0.961 | res_wcs_hbt_bcs |
-| psrr, 20 mismatch samples | at least 30 dB | 36.59 dB | ss_hot_iref190, sample 12 |
+| rlm_lane, level RLM at 28 GBd | at least 0.955 | 0.957 | res_wcs_hbt_bcs |
+| psrr, 20 mismatch samples | at least 30 dB | 36.41 dB | ss_hot_iref190, sample 12 |
 | sink_headroom, 2.85 V | at least 0.2 V | 0.262 V | ss_cold_iref210 |
 | sink_trough, 2.85 V | at least 0.17 V | 0.261 V | ss_cold_iref210 |
 | cascode_margin, 2.85 V | at least 0.1 V | 0.192 V | ss_cold_iref210 |
-| q1_vce_min, 2.85 V | at least 0.4 V | 0.504 V | res_wcs_hbt_bcs |
-| q3_vce_min, 2.85 V | at least 0.4 V | 0.695 V | res_wcs_hbt_bcs |
+| q1_vce_min, 2.85 V | at least 0.4 V | 0.503 V | res_wcs_hbt_bcs |
+| q3_vce_min, 2.85 V | at least 0.4 V | 0.671 V | res_wcs_hbt_bcs |
 
-The figures are from `.ci/run` on a clean clone of commit 6bd4b75 with an
-empty HOME, which took 10.5 minutes on 8 cores. `signoff run
+The four-lane array forms signoff/ketld_array.toml, whose rows are the
+project's own, at the four locked corners. Lane 2 is the victim and the
+lane that is powered down.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| array_bw, bandwidth of each lane in the array | at least 20 GHz | 22.49 GHz | ss_hot |
+| array_peaking, gain peaking | at most 1 dB | 0.64 dB | ff_cold |
+| xtalk_adjacent, from an adjacent aggressor, 1 GHz to 20 GHz | at most -35 dB | -52.7 dB | ff_cold |
+| xtalk_next, from a next-but-one aggressor, 1 GHz to 20 GHz | at most -35 dB | -71.1 dB | ff_cold |
+| victim_rlm, level RLM with three aggressors running PRBS13Q | at least 0.955 | 0.9659 | ss_hot |
+| victim_rlm_change, the same less with quiet aggressors | -0.005 to 0.005 | 0.0000 | ss_hot |
+| array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples | at least 30 dB | 33.20 dB | ss_hot, sample 3 |
+| supply_peak, ripple on the die over the package-side ripple | at most 2 | 1.50 | ff_cold |
+| array_power, four lanes | at most 920 mW | 759.2 mW | tt |
+| down_current, a lane with IREF absent beside three running | at most 1 mA | 0.320 mA | ss_hot |
+| down_output, that lane's differential output | at most 20 mVpp | 4.05 mV | ss_hot |
+
+The figures are from `.ci/run` on a clean clone of commit eff7da4 with an
+empty HOME, which took 23 minutes on 8 cores. `signoff run
 signoff/ketld.toml` ended SIGNOFF PASS with the planted output swap caught
-by the swing row and the planted pre-driver slip caught by the rlm row, and
-`signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean, LVS
-matched and the planted layout fault caught. `signoff run
+by the swing row and the planted pre-driver slip caught by the rlm row,
+`signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean,
+LVS matched and the planted layout fault caught, and `signoff run
+signoff/ketld_array.toml` ended SIGNOFF PASS. `signoff run
 signoff/ketld_crossed.toml` ended SIGNOFF OPEN, its one failing row being
-the swing at res_bcs_hbt_wcs, which stands in `signoff/pending`.
+the swing at res_bcs_hbt_wcs (1.470 V at code 31 and 1.487 V at code 16),
+which stands in `signoff/pending`. ff_hot_2v85, which missed at 1.432 V to
+1.474 V before the coils, now reads 1.590 V.
 
-The model bench reads the model within 0.82 dB of the transistors' HD3 at
-code 16 and its RLM from 0.0007 below to 0.0034 above theirs, and the
+The coils raise the swing at every corner, to 1.65 V to 1.87 V over the
+locked corners, and carry the bandwidth at ss_hot from 17.9 GHz to
+22.5 GHz with a smaller peaking capacitor across the pre-driver. The ac
+bench prints the group delay's spread from 1 GHz to 14 GHz (1.15 ps at
+ss_hot, 1.41 ps at tt, 1.92 ps at ff_cold) and the overshoot of a
+full-swing step (0.9 % at tt, 4.7 % at ff_cold). With the coils at Q 5 and
+Q 20 (`make coil_q`, doc/results/coil_q.csv) every array row still holds.
+In the array the supply loop through the two pads resonates at 0.79 GHz to
+0.89 GHz, where the damped decoupling holds the die's ripple to at most
+1.50 times the package-side ripple. The array's crosstalk rows see the
+coils' coupling; the supply path reaches the victim's transient and is
+bounded by array_psrr, and the substrate path is not simulated, because
+the kit has no substrate network.
+
+The model bench reads the model within 0.90 dB of the transistors' HD3 at
+code 16 and its RLM from 0.0040 below to 0.0027 above theirs, and the
 model's 28 GBd run takes less than a hundredth of the transistors' CPU time
-(a ratio of 169 to 379). The trim search chooses codes 0 to 8 on the model
-(8 at tt, where HD3 is nearly flat over the codes) and codes 0 to 2 on the
-transistors.
+(a ratio of 158 to 325). The trim search chooses code 31 at tt, where HD3
+is nearly flat over the codes, and codes 0 and 1 elsewhere on the model,
+and codes 0 to 2 on the transistors. The fitted coil reads 216 pH to
+230 pH, an effective value that takes in the capacitance at the coil's load
+end and between LP and LN.
 
 IREF at plus and minus 10 % (`make iref`, doc/results/iref_tolerance.csv)
-keeps every row but two: at 220 uA the sampled sink headroom at ss_cold falls
-to 0.148 V, and at 180 uA the swing falls to 1.475 V at ss_hot. At 800 mVppd
-and 3.15 V (`make overdrive`) no HBT passes 1.47 V, and the output is back
-within 0.65 % of its levels 1 ns after the overdrive.
+and the overdrive run (`make overdrive`) are records of commit 6bd4b75,
+before the coils. At 220 uA every row held except the sampled sink headroom
+at ss_cold (0.148 V), and at 180 uA the swing fell to 1.475 V at ss_hot. At
+800 mVppd and 3.15 V no HBT passed 1.47 V.
 
-Beyond the rows, the pam4 bench reads outer swings of 1.54 V (ss_hot) to
-1.74 V, and the pre-driver's Q9 and Q10 peak at 0.83 V at 3.15 V behind
-their cascodes. The recorded runs outside CI are in doc/results: the 32-code
-HD3 sweep, the doubler alone against its base drive, the power-up, the
-kicked transient, the IREF tolerance at plus and minus 10 %, the overdrive
-run, the datasheet's typical curves and the trim records. The records of
-the sweep, the doubler, the kicked run, the curves and the trim codes were
-made on the lane before the present bias and level plan, and each file's
-header names its commit.
+The recorded runs outside CI are in doc/results: the 32-code HD3 sweep,
+the doubler alone against its base drive, the power-up, the kicked
+transient, the IREF tolerance at plus and minus 10 %, the overdrive run,
+the datasheet's typical curves, the trim records, the coils at Q 5 and
+Q 20, and the array's curves. Each file's header names the commit that made
+it, and all but the last two were made before the coils.
 
 These items are unmet or not built yet, and stand in `signoff/pending`:
 
 | Item | Best figure | Reason |
 |---|---|---|
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
-| ketld_crossed:spec:swing | 1.329 V at res_bcs_hbt_wcs | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; missed after three recorded attempts (design failures, section 28) |
+| ketld_crossed:spec:swing | 1.470 V at res_bcs_hbt_wcs, code 31 | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; three recorded attempts before the coils (design failures, section 28), and the swing setting is the planned fix |
+| swing_setting | none yet | the swing setting, its search and the hot crossing are not built yet (design review, A1 and A2) |
 | offset_rows | none yet | the front end's offset cut and its rows are not built yet |
 | characterisation | none yet | return loss, group delay, noise and compression are not built yet |
 | pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
-| four_channel_array | none yet | later work in the specification |
 
 The model departs from the plan in one point. Its dynamic term is fitted to
 a 64-symbol pattern of 28 GBd edges through the whole lane rather than to a
