@@ -86,8 +86,8 @@ XREP10 S10 PT   VEE  rppd w=5u l=0.61u
 * The lane's peaking sits here, where the modulation is about 15 %. A
 * capacitor across RE would strip the transconductor's degeneration on
 * the edges, where its current swings furthest. Sized with the output
-* coils: 7.8 um rather than 8.5 um gives up 1.6 GHz at ss_hot for 0.3 dB
-* less peaking at ff_cold and a flatter group delay.
+* coils, which now carry most of the output pole: 7.8 um rather than 8.5 um
+* holds the peaking at ff_cold near 0.6 dB and gains RLM at ss_hot.
 XCP   S9   S10  cap_cmim w=7.8u l=7.8u
 
 * 10 mA tail, cascoded
