@@ -13,7 +13,7 @@ JOBS         ?= 2
 GDS          := build/gds/ketld_core.gds
 KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked curves array_curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked pam4_samples tables device_table curves array_curves clean
 
 all: test signoff
 
@@ -65,6 +65,19 @@ signoff: setup layout
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Datasheet tables of the last make signoff, each configuration's rows with
+# their typical and worst figures. RUN names the run in the tables.
+TABLES := ketld ketld_crossed ketld_core ketld_array
+
+tables: device_table
+	@mkdir -p doc/tables
+	$(foreach config,$(TABLES),$(PYTHON) benches/datasheet_table.py signoff/$(config).toml "$(RUN)" doc/tables/$(config)_electrical.rst &&) true
+
+# device table of the core, generated from its netlist and committed
+device_table:
+	@mkdir -p doc/tables
+	$(PYTHON) benches/device_table.py cells/ketld_core.spice doc/tables/ketld_core_devices.rst
 
 # trim codes on the model and the transistors, and the code's effect, from
 # the last make signoff and the committed sweep
@@ -182,6 +195,13 @@ kicked: setup layout
 	@mkdir -p build; rm -rf build/kicked
 	-signoff sim signoff/ketld.toml kicked --corner ff_cold --out build/kicked/ff_cold > build/kicked_ff_cold.log 2>&1
 	$(PYTHON) benches/record.py kicked build/kicked/ff_cold
+
+# The pam4 bench at ss_hot with 20 mismatch samples, about 8 minutes on 8
+# cores. A sample whose run fails stays in the table and fails the target.
+pam4_samples: setup layout
+	@mkdir -p build; rm -rf build/pam4_samples
+	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 --out build/pam4_samples > build/pam4_samples.log 2>&1
+	$(PYTHON) benches/samples_report.py build/pam4_samples
 
 # Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
 # runs at a time, about 2 minutes. The longest runs are listed first.

@@ -23,6 +23,7 @@ save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.e1) v(xdut.x
 + v(xdut.xpre.es9a) v(xdut.xpre.es9b) v(xdut.xpre.es9c) v(xdut.xpre.es9d) v(xdut.xpre.es9e)
 + v(xdut.xpre.es11a) v(xdut.xpre.es11b) v(xdut.xpre.es11c) v(xdut.xpre.cbs) v(xdut.xpre.ecb)
 + v(xdut.xpre.es12a) v(xdut.xpre.es12b) v(xdut.xpre.es12c)
++ v(xdut.xpre.etc) v(xdut.xpre.ete) v(xdut.xpre.ei) v(xdut.xpre.eit)
 + v(xdut.xbias.di) v(xdut.xbias.ei)
 + v(xdut.xbias.d0) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.d3) v(xdut.xbias.d4)
 + v(xdut.xbias.es0) v(xdut.xbias.es1) v(xdut.xbias.es2) v(xdut.xbias.es3)
@@ -43,7 +44,7 @@ foreach trim 0 31
   op
 
   * sinks, then the hv cascodes' VDS above VDSAT
-  let sink = vector(39)
+  let sink = vector(41)
   let slot = 0
   foreach emitter es7a es7b
     let sink[slot] = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -67,6 +68,10 @@ foreach trim 0 31
   end
   let sink[slot] = v(xdut.xpre.cbs) - v(xdut.xpre.ecb)
   let slot = slot + 1
+  let sink[slot] = v(xdut.xpre.etc) - v(xdut.xpre.ete)
+  let slot = slot + 1
+  let sink[slot] = v(xdut.xpre.ei) - v(xdut.xpre.eit)
+  let slot = slot + 1
   let sink[slot] = v(xdut.xbias.di) - v(xdut.xbias.ei)
   let slot = slot + 1
   foreach bit 0 1 2 3
@@ -83,7 +88,7 @@ foreach trim 0 31
   end
   let sink_vce_op_v = vecmin(sink)
 
-  let margin = vector(12)
+  let margin = vector(13)
   let margin[0]  = @n.xdut.xpre.xmc7.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc7.nsg13_hv_nmos[vdss]
   let margin[1]  = @n.xdut.xpre.xmc8.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc8.nsg13_hv_nmos[vdss]
   let margin[2]  = @n.xdut.xpre.xmc9.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc9.nsg13_hv_nmos[vdss]
@@ -96,6 +101,7 @@ foreach trim 0 31
   let margin[9]  = @n.xdut.xbias.xmc3.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc3.nsg13_hv_nmos[vdss]
   let margin[10] = @n.xdut.xbias.xmc4.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc4.nsg13_hv_nmos[vdss]
   let margin[11] = @n.xdut.xpre.xmcb.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmcb.nsg13_hv_nmos[vdss]
+  let margin[12] = @n.xdut.xpre.xmct.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmct.nsg13_hv_nmos[vdss]
   let cascode_margin_v = vecmin(margin)
   print sink_vce_op_v cascode_margin_v
 
@@ -119,7 +125,7 @@ foreach trim 0 31
   let q3_vce_min_v = min(q3_low, q4_low)
 
   * every sink through the pattern and the ripple trough
-  let low = vector(39)
+  let low = vector(41)
   let slot = 0
   foreach emitter es7a es7b
     let trace = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -152,6 +158,14 @@ foreach trim 0 31
     let slot = slot + 1
   end
   let trace = v(xdut.xpre.cbs) - v(xdut.xpre.ecb)
+  meas tran drop min trace from=$&tfrom to=$&tstop
+  let low[slot] = drop
+  let slot = slot + 1
+  let trace = v(xdut.xpre.etc) - v(xdut.xpre.ete)
+  meas tran drop min trace from=$&tfrom to=$&tstop
+  let low[slot] = drop
+  let slot = slot + 1
+  let trace = v(xdut.xpre.ei) - v(xdut.xpre.eit)
   meas tran drop min trace from=$&tfrom to=$&tstop
   let low[slot] = drop
   let slot = slot + 1

@@ -8,7 +8,12 @@
 * Source, 50 ohm a side
 * ------------------------------------------------------------------------------
 RSP    SP     INP    50
-RSN    SN     INN    50
+RSN    SNO    INN    50
+
+* Source offset in series, zero here. A bench that sets vos_in again after
+* this file offsets the source by that EMF, since ngspice keeps the last value.
+.param vos_in=0
+VOS    SN     SNO    dc {vos_in}
 
 * ------------------------------------------------------------------------------
 * Reference current and trim pins

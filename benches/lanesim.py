@@ -18,6 +18,14 @@ from ketld import rawfile, tone  # noqa: E402
 SETTLE_PERIODS = 2
 WINDOW_PERIODS = 4
 
+# Static transfer as a staircase in time. The offset loop cancels a DC sweep,
+# and 200 ps levels are long against the lane and short against self-heating.
+STATIC_EMF     = 0.06                 # EMF step (V)
+STATIC_STEPS   = 12                   # steps each side of zero
+STATIC_HOLD    = 200e-12
+STATIC_EDGE    = 20e-12
+STATIC_SETTLE  = 1e-9
+
 FIXTURE = """{top}
 .param code={code}
 .include {root}/benches/lane.inc
@@ -40,20 +48,49 @@ write tone.raw v(outp) v(outn)
 .end
 """
 
-CALIBRATION = "KETLD static transfer at code {code}\n" + FIXTURE + """VSIG   SP     SN     dc 0
+CALIBRATION = "KETLD static transfer at code {code}\n" + FIXTURE + """VSIG   SP     SN     pwl(
+{levels}
++ )
 
 .control
 save v(outp) v(outn)
-dc vsig -{limit} {limit} {increment}
+tran 2p {stop:.6g} 0 1p
 write transfer.raw v(outp) v(outn)
 .endc
 .end
 """
 
 
+def staircase():
+    """EMF levels in an order that alternates sign, so the mean dissipation holds."""
+    levels = [0.0]
+    for step in range(1, STATIC_STEPS + 1):
+        levels += [step * STATIC_EMF, -step * STATIC_EMF]
+    return levels
+
+
+def staircase_source(levels):
+    """PWL lines of the staircase, resting at its first level, and the time of its last."""
+    points = [(0.0, levels[0]), (STATIC_SETTLE, levels[0])]
+    time = STATIC_SETTLE
+    for level in levels[1:]:
+        points.append((time + STATIC_EDGE, level))
+        time += STATIC_HOLD
+        points.append((time, level))
+    lines = [f"+ {t:.6g} {v:.6g}" for t, v in points]
+    return "\n".join(lines), time
+
+
+def level_means(time, vector, count):
+    """Means over the last 50 ps of each of the staircase's count levels."""
+    ends = [STATIC_SETTLE + STATIC_HOLD * index for index in range(count)]
+    if ends[-1] > time[-1] + 1e-15:
+        raise RuntimeError("the staircase ends after the run")
+    return np.array([np.mean(np.interp(np.linspace(end - 50e-12, end, 26), time, vector)) for end in ends])
+
 
 # ngspice goes on after these, so they are taken as failures here
-FAILURE_SIGNS = ("rror", "unrecognized parameter", "checkvalid")
+FAILURE_SIGNS = ("rror", "unrecognized parameter", "checkvalid", "Timestep too small", "simulation(s) aborted")
 
 
 def ngspice(folder, deck, what, timeout=1800):
@@ -102,16 +139,19 @@ class Lane:
     def calibrate(self, code=16):
         """Set the EMF correction from the static transfer, so the first tone is at the wanted swing.
 
-        The DC sweep holds no transient, and shows the compression that the
-        small-signal gain at the tone does not.
+        The staircase holds each level for 200 ps, and shows the compression
+        that the small-signal gain at the tone does not.
         """
         folder = self.folder / "calibration"
         folder.mkdir(parents=True, exist_ok=True)
-        deck = CALIBRATION.format(code=code, top=self.top, root=ROOT, limit=0.6, increment=0.01)
+        levels = staircase()
+        source, stop = staircase_source(levels)
+        deck = CALIBRATION.format(code=code, top=self.top, root=ROOT, levels=source, stop=stop)
         (folder / "transfer.sp").write_text(deck)
         ngspice(folder, "transfer.sp", f"the static transfer at code {code}")
         plot = rawfile.read(folder / "transfer.raw")
-        self.calibrate_from(plot["v(v-sweep)"].real, (plot["v(outp)"] - plot["v(outn)"]).real)
+        output = level_means(plot["time"].real, (plot["v(outp)"] - plot["v(outn)"]).real, len(levels))
+        self.calibrate_from(np.array(levels), output)
 
     def calibrate_from(self, emf, output):
         """Set the EMF correction from a static transfer, output against source EMF."""

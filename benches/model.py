@@ -16,18 +16,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 from ketld import lanefit, pam4, rawfile, trim  # noqa: E402
-from lanesim import Lane, model_top, ngspice, transistor_top  # noqa: E402
+from lanesim import Lane, level_means, model_top, ngspice, staircase, staircase_source, transistor_top  # noqa: E402
 import pam4_post  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 CODES          = (0, 8, 16, 24, 31)   # codes of the static transfer
-STATIC_EMF     = 0.06                 # EMF step of the staircase (V)
-STATIC_STEPS   = 12                   # steps each side of zero
-STATIC_HOLD    = 200e-12              # long against the lane, short against self-heating
-STATIC_EDGE    = 20e-12
-SETTLE         = 1e-9
 SETTLE_SYMBOLS = 28
 PRBS_SYMBOLS   = 224
 
@@ -78,7 +73,7 @@ save v(inp) v(inn) v(outp) v(outn) v(xdut.b3p) v(xdut.b3n) i(vcc)
 foreach trim {codes}
   alterparam code=$trim
   reset
-  tran 2p {stop:.6g} 0 2p
+  tran 2p {stop:.6g} 0 1p
   write static_$trim v(inp) v(inn) v(outp) v(outn) v(xdut.b3p) v(xdut.b3n) i(vcc)
 end
 .endc
@@ -127,38 +122,14 @@ def run(folder, name, deck, what):
     return ngspice(folder, f"{name}.sp", what)
 
 
-def staircase():
-    """EMF levels in an order that alternates sign, so the mean dissipation holds."""
-    levels = [0.0]
-    for step in range(1, STATIC_STEPS + 1):
-        levels += [step * STATIC_EMF, -step * STATIC_EMF]
-    return levels
-
-
-def staircase_source(levels):
-    points = [(0.0, levels[0]), (SETTLE, levels[0])]
-    time = SETTLE
-    for level in levels[1:]:
-        points.append((time + STATIC_EDGE, level))
-        time += STATIC_HOLD
-        points.append((time, level))
-    lines = [f"+ {t:.6g} {v:.6g}" for t, v in points]
-    return "\n".join(lines), time
-
-
-def sample_levels(plot, levels, stop):
+def sample_levels(plot, levels):
     """Means over the last 50 ps of each level."""
     time = plot["time"].real
-    ends = [SETTLE] + [SETTLE + STATIC_HOLD * (index + 1) for index in range(len(levels) - 1)]
     values = {}
     for name, vector in (("vin", plot["v(inp)"] - plot["v(inn)"]), ("out", plot["v(outp)"] - plot["v(outn)"]),
                          ("b3", plot["v(xdut.b3p)"] - plot["v(xdut.b3n)"]),
                          ("common", (plot["v(outp)"] + plot["v(outn)"]) / 2), ("supply", plot["i(vcc)"])):
-        vector = vector.real
-        values[name] = np.array([np.mean(np.interp(np.linspace(end - 50e-12, end, 26), time, vector))
-                                 for end in ends])
-    if ends[-1] > stop + 1e-15:
-        raise RuntimeError("the staircase ends after the run")
+        values[name] = level_means(time, vector.real, len(levels))
     return values
 
 
@@ -245,14 +216,14 @@ def block_static(setup, top):
     run(folder, "block_static", deck, "the static transfer")
     result = {}
     for code in CODES:
-        values = sample_levels(rawfile.read(folder / f"static_{code}"), levels, stop)
+        values = sample_levels(rawfile.read(folder / f"static_{code}"), levels)
         values["emf"] = np.array(levels)
         result[code] = values
     return result
 
 
 def pattern_deck(title, top, code, symbols, setup, raw, ripple):
-    source = pam4.pwl(symbols, setup["baud"], setup["tedge"], -setup["vin_ppd"], setup["vin_ppd"])
+    source = pam4.pwl(symbols, setup["baud"], setup["tedge"], -setup["vin_ppd"], setup["vin_ppd"], rest=pam4.REST)
     supply = "dc {vdd} sin({vdd} {ripple/2} {fripple})" if ripple else "{vdd}"
     return PATTERN.format(title=title, top=top, code=code, root=ROOT, source=source, supply=supply,
                           stop=len(symbols) / setup["baud"], raw=raw)

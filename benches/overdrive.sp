@@ -14,10 +14,10 @@ VCC    VCC    0      dc {vdd} sin({vdd} {ripple/2} {fripple})
 * Source
 * ------------------------------------------------------------------------------
 * The outer-level pattern of outer_pattern.inc three times over. The first
-* 44 symbols swing overdrive*vin_ppd, the rest vin_ppd.
+* 44 symbols swing overdrive*vin_ppd, the rest vin_ppd. The first two rest at
+* zero differential, as in every pattern, for the offset loop.
 VSIG   SP     SN     PWL(
-+ {0} {-overdrive*vin_ppd}  {1*tsym-tramp/2} {-overdrive*vin_ppd}  {1*tsym+tramp/2} {overdrive*vin_ppd}
-+ {2*tsym-tramp/2} {overdrive*vin_ppd}  {2*tsym+tramp/2} {-overdrive*vin_ppd}  {3*tsym-tramp/2} {-overdrive*vin_ppd}
++ {0} {0}  {2*tsym-tramp/2} {0}  {2*tsym+tramp/2} {-overdrive*vin_ppd}  {3*tsym-tramp/2} {-overdrive*vin_ppd}
 + {3*tsym+tramp/2} {overdrive*vin_ppd}  {4*tsym-tramp/2} {overdrive*vin_ppd}  {4*tsym+tramp/2} {-overdrive*vin_ppd}
 + {5*tsym-tramp/2} {-overdrive*vin_ppd}  {5*tsym+tramp/2} {overdrive*vin_ppd}  {6*tsym-tramp/2} {overdrive*vin_ppd}
 + {6*tsym+tramp/2} {-overdrive*vin_ppd}  {7*tsym-tramp/2} {-overdrive*vin_ppd}  {7*tsym+tramp/2} {overdrive*vin_ppd}

@@ -32,12 +32,13 @@ def figures(path, baud, symbols=None, first=FIRST):
         "latency_ps": delay * 1e12,
         "swing_v": swing,
         "level_rlm": pam4.rlm(levels),
+        "offset_mv": 1e3 * (levels[0] + levels[3]) / 2,
         "isi_pct": 100 * residual / abs(swing),
         "overshoot_pct": pam4.overshoot_pct(time, output, levels, first / baud),
     }
 
 
-FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "isi_pct": ".3f", "overshoot_pct": ".3f"}
+FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "offset_mv": ".3f", "isi_pct": ".3f", "overshoot_pct": ".3f"}
 
 
 def main():

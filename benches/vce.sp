@@ -25,6 +25,8 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 + v(xdut.xpre.e7) v(xdut.xpre.e8) v(xdut.xpre.pcn) v(xdut.xpre.pcp)
 + v(xdut.xpre.s9) v(xdut.xpre.s10) v(xdut.xpre.c9) v(xdut.xpre.c10) v(xdut.xpre.c11) v(xdut.xpre.c12)
 + v(xdut.xpre.ncb) v(xdut.xpre.cbs) v(xdut.xpre.ecb)
++ v(xdut.xpre.fp) v(xdut.xpre.fn) v(xdut.xpre.da) v(xdut.xpre.oa) v(xdut.xpre.ea) v(xdut.xpre.eb)
++ v(xdut.xpre.etc) v(xdut.xpre.ete) v(xdut.xpre.ei) v(xdut.xpre.eit)
 + v(xdut.gmp) v(xdut.gmn)
 + v(xdut.nb) v(xdut.tail) v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.ch)
 + v(xdut.xbias.cht) v(xdut.xbias.nbt) v(xdut.xbias.di) v(xdut.xbias.ei)
@@ -63,8 +65,8 @@ foreach trim 0 16 31
   let core[5] = vq6
   let vce_max_v = vecmax(core)
 
-  * Q7 to Q14 and the cascode line's sink
-  let front = vector(9)
+  * Q7 to Q14, the cascode line's sink and the offset loop's HBTs
+  let front = vector(13)
   let q7 = v(vcc)-v(xdut.xpre.e7)
   meas tran vq7 max q7 from=$&tfrom to=$&tstop
   let q8 = v(vcc)-v(xdut.xpre.e8)
@@ -92,6 +94,18 @@ foreach trim 0 16 31
   let front[6] = vq13
   let front[7] = vq14
   let front[8] = vqcb
+  let qla = v(xdut.xpre.da)-v(xdut.xpre.ea)
+  meas tran vqla max qla from=$&tfrom to=$&tstop
+  let qlb = v(xdut.xpre.oa)-v(xdut.xpre.eb)
+  meas tran vqlb max qlb from=$&tfrom to=$&tstop
+  let qlt = v(xdut.xpre.etc)-v(xdut.xpre.ete)
+  meas tran vqlt max qlt from=$&tfrom to=$&tstop
+  let qlc = v(xdut.xpre.ei)-v(xdut.xpre.eit)
+  meas tran vqlc max qlc from=$&tfrom to=$&tstop
+  let front[9]  = vqla
+  let front[10] = vqlb
+  let front[11] = vqlt
+  let front[12] = vqlc
   let vce_front_v = vecmax(front)
 
   * reference and beta helpers

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN ketld_pre
+XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN OUTP OUTN ketld_pre
 XCORE  VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN LP LN ketld_core
 XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N ketld_bias
 
@@ -38,5 +38,10 @@ XWON   OUTN   VEE  cparasitic c=10f
 XWNB   NB     VEE  cparasitic c=40f
 XWNC   NCAS   VEE  cparasitic c=30f
 XWNCF  NCASF  VEE  cparasitic c=20f
+
+* the offset loop's sense lines from the outputs back to the pre-driver,
+* about 100 um of Metal2 at minimum width each
+XWSP   OUTP   VEE  cparasitic c=6f
+XWSN   OUTN   VEE  cparasitic c=6f
 
 .ends ketld

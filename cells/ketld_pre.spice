@@ -2,7 +2,7 @@
 * ketld_pre.spice : input followers, pre-driver and level shift
 * ==============================================================================
 
-.subckt ketld_pre VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN
+.subckt ketld_pre VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN SENP SENN
 
 * ------------------------------------------------------------------------------
 * Input terminations and followers
@@ -90,23 +90,24 @@ XREP10 S10 PT   VEE  rppd w=5u l=0.61u
 * holds the peaking at ff_cold near 0.6 dB and gains RLM at ss_hot.
 XCP   S9   S10  cap_cmim w=7.8u l=7.8u
 
-* 10 mA tail, cascoded
-XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=10
-XQS9B PTS  NB   ES9B VEE  npn13G2 Nx=10
-XQS9C PTS  NB   ES9C VEE  npn13G2 Nx=10
-XQS9D PTS  NB   ES9D VEE  npn13G2 Nx=10
-XQS9E PTS  NB   ES9E VEE  npn13G2 Nx=10
-XRS9A ES9A VEE  VEE  rppd w=20u l=1.65u
-XRS9B ES9B VEE  VEE  rppd w=20u l=1.65u
-XRS9C ES9C VEE  VEE  rppd w=20u l=1.65u
-XRS9D ES9D VEE  VEE  rppd w=20u l=1.65u
-XRS9E ES9E VEE  VEE  rppd w=20u l=1.65u
+* 9 mA tail, cascoded. The offset loop's 1 mA makes up the loads' 10 mA.
+XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=9
+XQS9B PTS  NB   ES9B VEE  npn13G2 Nx=9
+XQS9C PTS  NB   ES9C VEE  npn13G2 Nx=9
+XQS9D PTS  NB   ES9D VEE  npn13G2 Nx=9
+XQS9E PTS  NB   ES9E VEE  npn13G2 Nx=9
+XRS9A ES9A VEE  VEE  rppd w=18u l=1.65u
+XRS9B ES9B VEE  VEE  rppd w=18u l=1.65u
+XRS9C ES9C VEE  VEE  rppd w=18u l=1.65u
+XRS9D ES9D VEE  VEE  rppd w=18u l=1.65u
+XRS9E ES9E VEE  VEE  rppd w=18u l=1.65u
 XMC9  PT   NCAS PTS  VEE  sg13_hv_nmos w=1000u l=0.5u ng=50 as=196p ad=190p ps=1060u pd=1019u
 
-* 0.43 V drop, set for the tail's room at 2.85 V against Q1's VCE at the
-* largest base drive
-XRP9  VCC  PCN  VEE  rppd w=5u l=1.444u
-XRP10 VCC  PCP  VEE  rppd w=5u l=1.444u
+* 0.44 V drop, set for the tail's room at 2.85 V against Q1's VCE at the
+* largest base drive. 3 % longer than before the offset loop, which gives
+* back the gain that Q9 lost with its current.
+XRP9  VCC  PCN  VEE  rppd w=5u l=1.49u
+XRP10 VCC  PCP  VEE  rppd w=5u l=1.49u
 
 * ------------------------------------------------------------------------------
 * Level shift to the transconductor
@@ -153,5 +154,56 @@ XMC12 GMN  NCASF GMNS VEE  sg13_hv_nmos w=100u l=0.5u ng=8 as=22.75p ad=19p ps=1
 XRAP  PCN  BDP  VEE  rppd w=2u l=1.27u
 XRAN  PCP  BDN  VEE  rppd w=2u l=1.27u
 XRSH  BDP  BDN  VEE  rppd w=4u l=1.27u
+
+* ------------------------------------------------------------------------------
+* Offset loop
+* ------------------------------------------------------------------------------
+* The lane's outputs are sensed through a 2 MHz filter, integrated on CI and
+* fed back as a differential current into the cascodes' emitters, where it
+* meets the pre-driver's own. The loop crosses unity at 0.17 MHz to
+* 0.31 MHz, well under the PRBS13Q pattern's 3.4 MHz line spacing.
+XRFP  SENP  FP   VEE  rppd w=1u l=77u
+XRFN  SENN  FN   VEE  rppd w=1u l=77u
+XCF   FP    FN   cap_cmim w=36u l=36u
+
+* error amplifier, 2 uA a side, degenerated so that CI stays near 10 pF
+XQAA  DA    FP   EA   VEE  npn13G2 Nx=1
+XQAB  DA    FP   EA   VEE  npn13G2 Nx=1
+XQBA  OA    FN   EB   VEE  npn13G2 Nx=1
+XQBB  OA    FN   EB   VEE  npn13G2 Nx=1
+XREA  EA    ET   VEE  rppd w=1u l=77u
+XREB  EB    ET   VEE  rppd w=1u l=77u
+
+* 4 uA tail, an npn13G2 at a fiftieth of a unit's density. Its cascode
+* takes the volt that the sense common mode leaves above it at 3.15 V.
+XQT   ETC   NB   ETE  VEE  npn13G2 Nx=1
+XRT   ETE   VEE  VEE  rppd w=1u l=147u
+XMCT  ET    NCAS ETC  VEE  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Long hv pmos mirror with a low VSG, so that DA sits above the sense
+* common mode and QA and QB stay out of saturation.
+XMPA  DA    DA   VCC  VCC  sg13_hv_pmos w=22u l=2u ng=2 as=5.72p ad=2.86p ps=26.6u pd=13.3u
+XMPB  OA    DA   VCC  VCC  sg13_hv_pmos w=22u l=2u ng=2 as=5.72p ad=2.86p ps=26.6u pd=13.3u
+
+* integrator, referred to VCC like the mirror
+XCI   OA    VCC  cap_cmim w=80u l=80u
+
+* Correction pair. A rising OA pulls on C10, so PCP falls and OUTN rises.
+* MOS gates, because an HBT's base current on OA cut the integrator's gain
+* to about ten. The 1 mA tail covers 250 mV at the output, five times the
+* offset's sigma before the loop, and is taken from the pre-driver's tail,
+* so the loads' drop stays as it was.
+XMIA  C10   GA   EI   VEE  sg13_hv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.38u
+XMIB  C9    GB   EI   VEE  sg13_hv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.8p ps=24.4u pd=20.38u
+XQIT  EI    NB   EIT  VEE  npn13G2 Nx=5
+XRIT  EIT   VEE  VEE  rppd w=10u l=1.65u
+
+* OA rides VCC on CI and DA only in part on the mirror's gates, so the
+* gates are filtered to VEE at 4 MHz. Without this the supply ripple at
+* 1 GHz reached the pair as a differential signal.
+XRGA  OA    GA   VEE  rppd w=1u l=77u
+XRGB  DA    GB   VEE  rppd w=1u l=77u
+XCGA  GA    VEE  cap_cmim w=36u l=36u
+XCGB  GB    VEE  cap_cmim w=36u l=36u
 
 .ends ketld_pre

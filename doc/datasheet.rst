@@ -17,6 +17,24 @@ DAC sets the tail of the inverting pair and with it the antiphase drive.
 Each output's 50 ohm load hangs from VCC through a lumped shunt-peaking
 coil. Four lanes side by side form the array of section 9.
 
+The topology follows the conference paper on the linearity of the
+breakdown voltage doubler against the cascode, which analyses the doubler's
+harmonic cancellation and reports a four-channel 130 nm SiGe BiCMOS linear
+modulator driver of 2.5 Vppd at 60 GBd PAM4 and 480 mW a channel (the copy
+held by the project has lost its title line, authors and venue, so it is
+cited by its content and sections). It is called the BVD linearity paper
+below.
+
+An offset loop holds the output's mid-point. The outputs are sensed through
+a 2 MHz filter, an error amplifier integrates the difference on 9.6 pF, and
+a correction pair steers up to 1 mA between the pre-driver's two loads. The
+loop crosses unity at 0.17 MHz to 0.31 MHz with about 94 degrees of phase
+margin, so it acts well below the 3.4 MHz line spacing of a 28 GBd PRBS13Q
+pattern and holds still over any pattern the lane is specified for. The
+loop takes the front end's mismatch offset, about 45 mV of sigma at the
+output, down to a few millivolts. A source's DC offset is cancelled the
+same way.
+
 The lane has no logic. The five trim pins drive the DAC's steering switches
 directly, so no logic bench or digital flow belongs to it. A Verilog-A model
 of the lane (section 8) is fitted to the transistors at each corner.

@@ -241,11 +241,13 @@ listed below in the same form.
        0 and the output offset reaches 50 mV. The front end's few instances
        carry most of the offset.
      - serious
-     - Not fixed in this revision. The pre-driver pair is now eight devices
-       a side for the crossings (W5), which also averages its offset. The
-       offset cut and its rows are the next revision's work.
-     - pending row ``offset_rows``, to be covered by the offset_sigma and
-       rlm_offset rows
+     - An offset loop senses the outputs through a 2 MHz filter and
+       integrates the error into a correction pair at the pre-driver's
+       cascodes. More instances alone could not reach the limit (design
+       failures, section 36).
+     - rows offset_sigma (offset bench, 20 samples at ss_hot), rlm_offset
+       (pam4_offset bench at ss_hot), loop_margin and loop_unity (loop
+       bench, every corner of both configurations); ``make pam4_samples``
    * - W2
      - At 2.85 V the level-shift followers' sinks sit at 0.06 V and the
        other sinks at 0.17 V to 0.20 V.
@@ -306,14 +308,18 @@ listed below in the same form.
    * - P2
      - A mean-less-three-sigma RLM row is poorly posed.
      - serious
-     - The offset is held instead, in the next revision.
-     - pending row ``offset_rows``
+     - The output offset's sigma is held at 20 mV over 20 samples, and the
+       RLM with the source offset by three times that limit.
+     - rows offset_sigma and rlm_offset
    * - P3
      - An offset loop would store the pattern's first level as offset.
      - serious
-     - No loop in this revision. The headroom bench already takes its
-       operating point with the input at rest.
-     - the next revision's benches, if a loop is chosen
+     - Every pattern rests at zero differential for its operating point
+       and its first two symbols (pattern generators, the model bench's
+       pattern runs and the overdrive bench), and the tone benches'
+       calibration is a staircase from rest rather than a DC sweep
+       (design failures, section 39).
+     - the pam4, vce, headroom, overdrive, model and array benches
    * - P4
      - The three revisions' CI time overran its budget.
      - serious

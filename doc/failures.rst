@@ -577,3 +577,76 @@ control language met on the way: ``$lane[`` is read as an index into a
 list, so ``alter @vsig$lane[acmag]`` left every source at zero (``alter
 vsig$lane acmag = 1`` works), and no variable is substituted inside an
 ``@`` device path, so the straps' currents are written out lane by lane.
+
+36 More front-end instances could not reach 20 mV of offset
+===========================================================
+
+The offset bench at ss_hot with 20 samples read an output offset sigma of
+45 mV (54 mV with the core from its schematic). With mismatch left on one
+group of devices at a time, the input followers alone gave 30.6 mV, the
+level-shift followers 17.9 mV, their sinks 9.7 mV, the input followers'
+sinks 13.1 mV, the pre-driver pair 12.9 mV, its degeneration 12 mV, its
+loads 10.3 mV and the core 15 mV (these group runs took the core from its
+schematic). The followers run at close to half their knee current, so one
+instance's area factor moves VBE through the emitter resistance and high
+injection as well as through IS. Scaled by hand to four times the
+instances at a quarter of the density, the front end would still leave
+about 24 mV with the core's share, and the core is drawn. The offset is
+therefore cancelled by a loop from the outputs into the pre-driver
+(working tree of commit aa94b2e).
+
+37 The first correction pair saturated and loaded its integrator
+================================================================
+
+The first loop drove an HBT pair whose collectors sat on the cascodes'
+emitters C9 and C10. Its bases, at the error amplifier's mirror level near
+VCC - 0.74 V, stood 0.36 V above those collectors at ss_hot. Moved to PCN
+and PCP, the pair's base current still loaded the integrator's high
+impedance node, so the loop gain was about 10 and the offset sigma stayed
+at 13.3 mV. The correction pair is now two hv nmos on C9 and C10, and the
+loop gain is 56 dB at ss_hot.
+
+38 The correction's range was half the estimate
+===============================================
+
+The range was sized from a run with a current source between PCN and PCP,
+which takes a current out of one load and puts it into the other, so it
+reads twice the output change per milliampere of a pair's differential
+current. With a 0.4 mA tail the worst of 20 samples rested at -40.7 mV,
+with its correction at the end of its range. The tail is now 1 mA, taken
+from the pre-driver's own (9 mA), so the loads' drop is unchanged. The
+loads were lengthened from 1.444 um to 1.49 um, which restored the gain
+lost with Q9's current (12.63 dB at ss_hot against 12.59 dB before the
+loop, ac bench).
+
+39 The offset loop cancelled the static calibration
+===================================================
+
+The tone benches set their source's amplitude from a DC sweep of the lane.
+With the offset loop the DC transfer is flat, because the loop cancels any
+DC input: at tt the sweep read -0.1 mV at -0.1 V of EMF and 0.40 V at 0.3 V.
+The calibration now runs a staircase in time with 200 ps levels from rest,
+as the model bench's static transfer already did, and the two share one
+staircase.
+
+40 The loop first let the supply ripple into the correction pair
+================================================================
+
+The first loop drove the correction pair's gates straight from OA and DA.
+OA rides VCC on the integrating capacitor, while DA follows VCC only in part
+through the mirror's gate capacitance, so the 1 GHz ripple reached the pair
+as a differential signal. The psrr row fell to 29.37 dB at ss_cold (sample
+13, 3 of 80 samples under 30 dB), against 36.16 dB before the loop. The gates
+are now filtered to VEE at 4 MHz (20 kohm and 2 pF a side), which adds 4
+degrees of phase at the loop's unity-gain frequency, and the worst sample at
+ss_cold reads 38.45 dB (psrr bench, 20 samples, working tree).
+
+41 The error amplifier's tail stood 1.55 V
+==========================================
+
+The error amplifier's 4 uA sink had its collector one VBE below the sense
+common mode, which at ff_cold and 3.15 V put 1.548 V across it, over the
+vce_front row's 1.5 V. An hv nmos cascode from the NCAS line now takes that
+voltage, and the sink reads 0.45 V. In the same run the vce bench's new
+measure for this sink had taken the name of one in the bias section, so
+both printed under one name. The loop's measures now carry names of their own.

@@ -6,6 +6,10 @@ import numpy as np
 
 PRBS13_PERIOD = 8191
 
+# Symbols at zero differential before a pattern starts. The lane's offset
+# loop holds what the operating point sees, so no pattern may begin on a level.
+REST = 2
+
 
 # ------------------------------------------------------------------------------
 # Pattern
@@ -61,12 +65,12 @@ def de_bruijn(alphabet, length):
 # Source
 # ------------------------------------------------------------------------------
 
-def pwl(symbols, baud, edge, low, high, delay=0.0):
+def pwl(symbols, baud, edge, low, high, delay=0.0, rest=0):
     """Value list of an ngspice PWL source for the given symbols.
 
     Symbol k is centred on delay + (k + 0.5)/baud. Each change of level is a
     linear ramp of edge/0.8 (edge is the 10-90 % time) centred on the symbol
-    boundary.
+    boundary. The first rest symbols are sent at the mid level.
     """
     symbols = _symbols(symbols)
     ramp = edge / 0.8
@@ -77,11 +81,14 @@ def pwl(symbols, baud, edge, low, high, delay=0.0):
         raise ValueError(f"edge {edge:g} s gives a ramp of {ramp:g} s, which must fit in one symbol")
     if delay < 0:
         raise ValueError("delay must not be negative")
+    if not 0 <= rest < symbols.size:
+        raise ValueError(f"rest of {rest} symbols must be shorter than the pattern")
 
     voltages = low + (high - low) * symbols / 3.0
+    voltages[:rest] = (low + high) / 2
     pairs = [(0.0, voltages[0])]
     for index in range(1, symbols.size):
-        if symbols[index] != symbols[index - 1]:
+        if voltages[index] != voltages[index - 1]:
             boundary = delay + index * interval
             pairs.append((boundary - ramp / 2, voltages[index - 1]))
             pairs.append((boundary + ramp / 2, voltages[index]))

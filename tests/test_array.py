@@ -57,8 +57,10 @@ def test_lane_source_levels_follow_the_symbols():
     lane = array_pattern.lane_source(3, 2903, count=12)
     assert lane[0].startswith("VSIG3 SP_3 SN_3 ")
     level = {0: "{-vin_ppd}", 1: "{-vin_ppd/3}", 2: "{vin_ppd/3}", 3: "{vin_ppd}"}
-    first = array_pattern.symbols(2903, 12)[0]
-    assert lane[1].split()[2] == level[first]
+    # the source rests at zero, then starts on the symbol after the rest
+    first = array_pattern.symbols(2903, 12)[pam4.REST]
+    assert lane[1].split()[:2] == ["+", "{0}"] and lane[1].split()[2] == "{0}"
+    assert lane[1].split()[6] == level[first]
 
 
 def test_committed_include_is_current(tmp_path, monkeypatch):

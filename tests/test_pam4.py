@@ -76,6 +76,18 @@ def test_pwl_edges_and_levels():
     assert crossing(0.5) == pytest.approx(DELAY + 1 / BAUD, abs=0.05e-12)
 
 
+def test_pwl_rest_at_mid_level():
+    symbols = [3, 3, 0, 2]
+    time, value = parse(pam4.pwl(symbols, BAUD, EDGE, LOW, HIGH, rest=2))
+    # two symbols at zero, then the first edge goes down to level 0
+    assert value[0] == 0.0 and value[1] == 0.0
+    assert time[1] == pytest.approx(2 / BAUD - EDGE / 1.6, rel=1e-9)
+    assert value[2] == LOW and value[-1] == pytest.approx(0.25)
+    # a rest that leaves no pattern is refused
+    with pytest.raises(ValueError):
+        pam4.pwl(symbols, BAUD, EDGE, LOW, HIGH, rest=4)
+
+
 def test_pwl_continuation_lines():
     text = pam4.pwl(pam4.prbs13q(100), BAUD, EDGE, LOW, HIGH)
     lines = text.splitlines()
