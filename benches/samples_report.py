@@ -23,23 +23,28 @@ SAMPLE  = re.compile(r"_sample_(\d+)$")
 HEADER  = ["sample", "seed", "code", "swing_v", "level_rlm", "offset_mv", "power_mw"]
 
 
+def printed(log):
+    """Figures a log prints as "name = number", in order."""
+    found = []
+    for line in log.read_text().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
 def sample_rows(folder):
     """Rows of one sample's run, a row for each code in the order the bench runs them."""
     sample = int(SAMPLE.search(folder.name).group(1))
     found = SEED.search((folder / "run.sp").read_text())
     if not found:
         raise ValueError(f"{folder}: run.sp sets no seed")
+    # the deck prints the power, its post script the levels
+    powers = [value for name, value in printed(folder / "run.log") if name == "power_mw"]
     figures = {}
     code = None
-    powers = []
-    for line in (folder / "run.log").read_text().splitlines():
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.group(1), float(match.group(2))
-        if name == "power_mw":
-            powers.append(value)
-        elif name == "code":
+    for name, value in printed(folder / "post.log"):
+        if name == "code":
             code = int(value)
             figures[code] = {}
         elif code is not None and name in FIGURES:

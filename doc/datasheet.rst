@@ -50,7 +50,8 @@ The signal flows from left to right in the diagram below.
    INP/INN --+-- followers Q7,Q8 -- pre-driver Q9,Q10 --+-- followers Q11,Q12 -- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
                  (cascodes Q13,Q14, RE_P with C_P, R_P) |                        (RE)      (cascode) (50 ohm and coil to VCC)
                                                         +-- attenuator -- BD --> Q5,Q6 ------^ bases
-                                                                                 tail = DAC
+                                                        |                        tail = DAC
+                                                        +-- correction pair <-- integrator <-- 2 MHz filter <-- OUTP/OUTN (offset loop)
    IREF, TRIM4..TRIM0 --> npn mirror with beta helper, 5-bit DAC --> every sink, the DAC and its complement
 
 The lane is built from three blocks and its two coils, listed below.
@@ -63,7 +64,8 @@ The lane is built from three blocks and its two coils, listed below.
      - View in the sign-off
    * - ketld_pre
      - input terminations, followers, cascoded pre-driver with its peaking
-       capacitor, level shift, attenuator and their sinks
+       capacitor, level shift, attenuator and their sinks, and the offset
+       loop (sense filter, error amplifier, integrator, correction pair)
      - schematic
    * - ketld_core
      - Q1 to Q6, RE, the 50 ohm loads and R_B, drawn in common centroid
@@ -77,6 +79,10 @@ The lane is built from three blocks and its two coils, listed below.
      - one shunt-peaking coil, 170 pH with its loss at Q 10 and 4 fF to VEE
        at each end, between VCC and a load's supply end (LP or LN)
      - lumped model, not drawn
+
+The devices of the drawn core are generated from its netlist below.
+
+.. include:: tables/ketld_core_devices.rst
 
 3 Pins
 ======
@@ -660,6 +666,11 @@ transistors' own RLM at 28 GBd lies 0.02 below their static one. The
 curvature term a3d carries that dynamic compression and is fitted by
 bisection to the edge pattern's RLM. It grows with the square of frequency,
 so it moves the 1 GHz tone's HD3 by 0.2 dB or less.
+
+The model leaves out the offset loop. The loop acts below 0.31 MHz and the
+model's parameters are fitted on runs that start from rest, so the two agree
+for any pattern or tone that the benches run. The model's DC transfer keeps
+its gain, where the lane's is cancelled by the loop.
 
 The table below gives the model against the transistors at each corner (the
 sign-off run of commit eff7da4; the transistor tone is at code 16 and the

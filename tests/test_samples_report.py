@@ -16,13 +16,13 @@ def write_sample(run, sample, rlm, offset, power=180.0, codes=(16, 0, 31)):
     folder = run / "spec" / "pam4" / f"ss_hot_sample_{sample}"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* deck\n.option seed={sample + 100} reltol=1e-4\n")
+    # the deck's log holds the power, the post script's the levels
+    (folder / "run.log").write_text("".join(f"power_mw = {power + index}\n" for index in range(len(codes))))
     lines = []
-    for index, code in enumerate(codes):
-        lines += [f"power_mw = {power + index}"]
     for index, code in enumerate(codes):
         lines += [f"code = {code}", "latency_ps = 20.6", f"swing_v = {1.6 + index / 100}",
                   f"level_rlm = {rlm[index]}", f"offset_mv = {offset + index}", "isi_pct = 0.4"]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
 
 
 def test_rows_and_summary(tmp_path):

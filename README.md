@@ -24,13 +24,14 @@ The lane is drawn below as its signal flows.
                     (cascodes Q13,Q14, RE_P    |                   (RE)        (doubler)  (50R and coil to VCC,
                      with C_P, R_P)            |
                                                +-- attenuator ---- BD --> Q5,Q6 ---^ bases  100 fF)
-                                                                         tail = DAC
+                                               |                         tail = DAC
+                                               +-- correction pair <-- integrator <-- 2 MHz filter <-- OUTP/OUTN (offset loop)
  IREF, TRIM4..0 --> npn mirror with beta helper, 5-bit DAC --> every sink, DAC and complement current
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, level shift, attenuator, their sinks |
+| ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, level shift, attenuator, their sinks, and the offset loop (sense filter, error amplifier, integrator, correction pair) |
 | ketld_core | cells/ketld_core.spice, layout/ketld_core.py | Q1 to Q6, RE, the 50 ohm loads, R_B, drawn in common centroid |
 | ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helpers with the pin's pull-down, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
 | ketld_coil | cells/ketld_coil.spice | lumped shunt-peaking coil, 170 pH at Q 10, between VCC and a load's supply end |
