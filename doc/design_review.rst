@@ -431,3 +431,13 @@ TopMetal2 coil of 170 pH at Q 10, so ketld_core brings out the loads'
 supply ends (LP, LN), and the pre-driver's peaking capacitor shrinks from
 8.5 um to 7.8 um. Four such lanes form the array on shared rails with
 damped decoupling, judged by signoff/ketld_array.toml.
+
+The fifth revision cancels the lane's offset with a loop from the outputs
+into the pre-driver, because more front-end instances could not reach the
+offset_sigma row (design failures, section 36). The pre-driver's tail is
+9 mA and the loop's correction pair carries the tenth milliampere, and the
+loads are 3 % longer to keep the gain. Every pattern rests at zero for its
+operating point and its first two symbols. The 20-sample pam4 record showed
+that the offset was not what took the sampled RLM down: with the offset at
+4.2 mV of sigma the level RLM still falls below 0.95, and the loss follows
+the bias block's mismatch (design failures, section 42).

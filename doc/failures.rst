@@ -650,3 +650,23 @@ vce_front row's 1.5 V. An hv nmos cascode from the NCAS line now takes that
 voltage, and the sink reads 0.45 V. In the same run the vce bench's new
 measure for this sink had taken the name of one in the bias section, so
 both printed under one name. The loop's measures now carry names of their own.
+
+42 The offset loop did not lift the sampled RLM
+===============================================
+
+``make pam4_samples`` at commit bbf79dc (pam4 bench, 20 samples at ss_hot,
+seeds 1 to 20) reads a level RLM of 0.9593 on average with a sigma of
+0.0082 over the 60 values, 0.932 at worst (sample 16, code 31), 17 values
+under 0.955 and 8 under 0.95 in samples 1, 5, 7, 12, 16 and 20, while the
+output offset's sigma is 4.2 mV. The offset is not what takes the RLM down.
+The ac bench's static RLM at code 16 spreads as widely over 20 samples
+(sigma 0.019, 0.909 at worst, working tree), so the loss is static, and
+with mismatch left on one block at a time ketld_bias alone gives a sigma of
+0.0104 (0.936 at worst), the core 0.0066 and ketld_pre 0.0033. Inside
+ketld_bias no group alone (the reference, the DAC, the helpers with the gate
+lines, the tail devices) gives more than 0.003, so the loss follows their
+joint error, which sets the ratio of the lane's currents. These runs are
+schematic runs of the working tree after commit fc12af3. The RLM with
+mismatch is not fixed in this revision and stands in signoff/pending
+(rlm_mismatch). A row that holds it waits for the drawing of ketld_bias,
+where its reference and DAC are to get their common-centroid arrays.

@@ -44,7 +44,7 @@ The ports of the top cell are listed below.
 | Port | Direction | Level at typical |
 |---|---|---|
 | INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
-| OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.65 V to 1.87 V outer swing at full input over the corners |
+| OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.63 V to 1.85 V outer swing at full input over the corners (CI run of commit bbf79dc) |
 | IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.7 V; with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | VCC | supply | 3.0 V with the DSP's ripple |
@@ -52,42 +52,51 @@ The ports of the top cell are listed below.
 
 ## 2 Results
 
-The tables below are the specification tables of the sign-off run named
-under them, with the project's own rows after the specification's. Every
-bench simulates the lane with the core extracted from its layout, the
-other two blocks as schematics and the coils as their lumped model. The rlm
-row is judged on the Verilog-A model, which the model bench fits to the
-transistors at each corner.
+The tables below are the rows of the sign-off run named under them, the
+specification's first and the project's own after them. Every bench
+simulates the lane with the core extracted from its layout, the other two
+blocks as schematics and the coils as their lumped model. The rlm row is
+judged on the Verilog-A model, which the model bench fits to the
+transistors at each corner. The datasheet's section 5 lists every row with
+its typical figure at tt beside the worst, generated from the same run.
 
-| Row | Limit | Worst | Where | From |
+| Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
-| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.418 % | ff_cold | extracted core |
-| trim_local, THD above the best of the code and its four neighbours | at most 1 dB | 0 dB | every corner | extracted core |
-| bw, differential -3 dB bandwidth | at least 12 GHz | 22.51 GHz | ss_hot | extracted core |
-| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.209 V | ff_cold | extracted core |
-| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | 36.16 dB | ss_hot, sample 12 | extracted core |
-| power, supply power | at most 230 mW | 189.9 mW | tt | extracted core |
-| rlm, RLM at 28 GBd PAM4 | at least 0.95 | 0.967 | ff_cold | model, fitted to the extracted lane |
-| model_hd3, model against transistors at code 16 | at most 3 dB | 0.90 dB | ss_hot | model and extracted core |
-| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.738 V | tt | extracted core |
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.648 V | ss_hot | extracted core |
-| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -49.4 dBc | tt | extracted core |
-| bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.77 % | ss_hot | extracted core |
-| rlm_lane (own), level RLM of the transistor lane at 28 GBd | at least 0.955 | 0.965 | ss_hot | extracted core |
-| model_agreement (own), model RLM less transistor RLM at the model's trim code | -0.005 to 0.005 | -0.0040 | ff_cold | model and extracted core |
-| vce_bias (own), peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.335 V | ff_cold | extracted core |
-| vce_front (own), peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.074 V | ss_cold | extracted core |
-| sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.276 V | ss_cold | extracted core |
-| sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | 0.241 V | ss_cold, sample 17 | extracted core |
-| sink_trough (own), lowest sink VCE through the pattern and the ripple, 2.85 V | at least 0.17 V | 0.275 V | ss_cold | extracted core |
-| cascode_margin (own), smallest VDS above VDSAT of every hv cascode, 2.85 V | at least 0.1 V | 0.189 V | ss_hot | extracted core |
-| q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing, 2.85 V | at least 0.4 V | 0.539 V | ss_hot | extracted core |
-| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing, 2.85 V | at least 0.4 V | 0.697 V | ss_hot | extracted core |
-| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | 0.820 V | ff_cold | extracted core |
-| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | 2.620 V | ss_hot | extracted core |
-| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | 2.771 V | ss_hot | extracted core |
-| power_down_current (own), supply current with IREF absent | at most 1 mA | 0.467 mA | ff_cold | extracted core |
-| core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 172.0 fF | ss_hot | extracted core |
+| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.369 % | 0.452 % | ff_cold |
+| trim_local, THD above the best of the code and its four neighbours | at most 1 dB | 0 dB | 0 dB | every corner |
+| bw, differential -3 dB bandwidth | at least 12 GHz | not run | 20.54 GHz | ss_hot |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.138 V | 1.193 V | ff_cold |
+| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | not run | 37.64 dB | ss_hot, sample 12 |
+| power, supply power | at most 230 mW | 189.9 mW | 189.9 mW | tt |
+| rlm, RLM at 28 GBd PAM4 (model) | at least 0.95 | 0.971 | 0.967 | ff_cold |
+| model_hd3, model against transistors at code 16 | at most 3 dB | 0.02 dB | 0.93 dB | ss_hot |
+| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.724 V | 1.724 V | tt |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.724 V | 1.633 V | ss_hot |
+| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -48.7 dBc | -48.7 dBc | tt |
+| bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.29 % | 0.77 % | ss_hot |
+| rlm_lane (own), level RLM of the transistor lane at codes 0, 16 and 31 | at least 0.955 | 0.973 | 0.965 | ss_hot |
+| model_agreement (own), model RLM less transistor RLM | -0.005 to 0.005 | -0.0026 | -0.0039 | ff_cold |
+| vce_bias (own), peak VCE in ketld_bias at 3.15 V | at most 1.5 V | 1.265 V | 1.335 V | ff_cold |
+| vce_front (own), peak VCE of Q7 to Q14, the cascode line's sink and the offset loop's HBTs at 3.15 V | at most 1.5 V | 1.065 V | 1.163 V | ff_cold |
+| sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.316 V | 0.276 V | ss_cold |
+| sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | not run | 0.246 V | ss_cold, sample 10 |
+| sink_trough (own), lowest sink VCE through the pattern and the ripple | at least 0.17 V | 0.315 V | 0.275 V | ss_cold |
+| cascode_margin (own), smallest VDS above VDSAT of every hv cascode | at least 0.1 V | 0.240 V | 0.189 V | ss_hot |
+| q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing | at least 0.4 V | 0.617 V | 0.552 V | ss_hot |
+| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing | at least 0.4 V | 0.759 V | 0.697 V | ss_hot |
+| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | not run | 0.831 V | ff_cold |
+| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | not run | 2.620 V | ss_hot |
+| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | not run | 2.771 V | ss_hot |
+| power_down_current (own), supply current with IREF absent | at most 1 mA | not run | 0.4675 mA | ff_cold |
+| offset_sigma (own), output offset's sigma over 20 samples | at most 20 mV | not run | 4.17 mV | ss_hot |
+| rlm_offset (own), level RLM with the source offset by 14.3 mV at the pins | at least 0.95 | not run | 0.961 | ss_hot, -14.3 mV |
+| loop_margin (own), offset loop's phase margin | at least 45 deg | 94.2 deg | 93.6 deg | ss_cold |
+| loop_unity (own), offset loop's unity-gain frequency | at most 1 MHz | 0.247 MHz | 0.311 MHz | ff_cold |
+| group_delay (own), group delay spread, 1 GHz to 14 GHz | at most 5 ps | 1.10 ps | 1.76 ps | ff_cold |
+| input_return_loss (own), worst S11 from 100 MHz to 14 GHz | at most -15 dB | -36.0 dB | -25.3 dB | ss_hot |
+| noise_snr (own), level spacing over the output noise, 10 MHz to 40 GHz | at least 23 dB | 46.4 dB | 46.3 dB | ss_hot |
+| compression (own), output swing at 1 dB compression, 1 GHz | at least 1.5 V | 3.01 V | 2.62 V | ss_hot |
+| core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 165.9 fF | 172.0 fF | ss_hot |
 
 The crossings of passives and HBTs and the ends of the IREF tolerance
 (200 uA plus or minus 5 %) form signoff/ketld_crossed.toml, whose rows are
@@ -97,17 +106,19 @@ at 190 uA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.470 V, not met | res_bcs_hbt_wcs |
-| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.196 V | ff_cold_iref190 |
-| vce_front, peak VCE of Q7 to Q14 at 3.15 V | at most 1.5 V | 1.079 V | ss_cold_iref210 |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.461 V, not met | res_bcs_hbt_wcs |
+| vce, peak VCE of Q1 to Q6 at 3.15 V | at most 1.5 V | 1.181 V | ss_cold_iref210 |
+| vce_front, peak VCE of the front end at 3.15 V | at most 1.5 V | 1.214 V | ff_hot_2v85 |
 | vce_bias, peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.394 V | res_bcs_hbt_wcs |
-| rlm_lane, level RLM at 28 GBd | at least 0.955 | 0.957 | res_wcs_hbt_bcs |
-| psrr, 20 mismatch samples | at least 30 dB | 36.41 dB | ss_hot_iref190, sample 12 |
+| rlm_lane, level RLM at 28 GBd | at least 0.955 | 0.960 | res_wcs_hbt_bcs |
+| psrr, 20 mismatch samples | at least 30 dB | 37.91 dB | ss_hot_iref190, sample 12 |
 | sink_headroom, 2.85 V | at least 0.2 V | 0.262 V | ss_cold_iref210 |
-| sink_trough, 2.85 V | at least 0.17 V | 0.261 V | ss_cold_iref210 |
-| cascode_margin, 2.85 V | at least 0.1 V | 0.192 V | ss_cold_iref210 |
-| q1_vce_min, 2.85 V | at least 0.4 V | 0.503 V | res_wcs_hbt_bcs |
+| sink_trough, 2.85 V | at least 0.17 V | 0.246 V | ss_cold_iref210 |
+| cascode_margin, 2.85 V | at least 0.1 V | 0.193 V | ss_hot_iref190 |
+| q1_vce_min, 2.85 V | at least 0.4 V | 0.518 V | res_wcs_hbt_bcs |
 | q3_vce_min, 2.85 V | at least 0.4 V | 0.671 V | res_wcs_hbt_bcs |
+| loop_margin, offset loop's phase margin | at least 45 deg | 93.5 deg | ss_cold_iref210 |
+| loop_unity, offset loop's unity-gain frequency | at most 1 MHz | 0.296 MHz | ff_cold_iref190 |
 
 The four-lane array forms signoff/ketld_array.toml, whose rows are the
 project's own, at the four locked corners. Lane 2 is the victim and the
@@ -115,75 +126,68 @@ lane that is powered down.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| array_bw, bandwidth of each lane in the array | at least 20 GHz | 22.49 GHz | ss_hot |
-| array_peaking, gain peaking | at most 1 dB | 0.64 dB | ff_cold |
-| xtalk_adjacent, from an adjacent aggressor, 1 GHz to 20 GHz | at most -35 dB | -52.7 dB | ff_cold |
-| xtalk_next, from a next-but-one aggressor, 1 GHz to 20 GHz | at most -35 dB | -71.1 dB | ff_cold |
+| array_bw, bandwidth of each lane in the array | at least 20 GHz | 20.52 GHz | ss_hot |
+| array_peaking, gain peaking | at most 1 dB | 0.29 dB | ff_cold |
+| xtalk_adjacent, from an adjacent aggressor, 1 GHz to 20 GHz | at most -35 dB | -53.0 dB | ff_cold |
+| xtalk_next, from a next-but-one aggressor, 1 GHz to 20 GHz | at most -35 dB | -71.4 dB | ff_cold |
 | victim_rlm, level RLM with three aggressors running PRBS13Q | at least 0.955 | 0.9659 | ss_hot |
 | victim_rlm_change, the same less with quiet aggressors | -0.005 to 0.005 | 0.0000 | ss_hot |
-| array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples | at least 30 dB | 33.20 dB | ss_hot, sample 3 |
+| array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples | at least 30 dB | 33.32 dB | ss_hot, sample 5 |
 | supply_peak, ripple on the die over the package-side ripple | at most 2 | 1.50 | ff_cold |
-| array_power, four lanes | at most 920 mW | 759.2 mW | tt |
+| array_power, four lanes | at most 920 mW | 759.3 mW | tt |
 | down_current, a lane with IREF absent beside three running | at most 1 mA | 0.320 mA | ss_hot |
-| down_output, that lane's differential output | at most 20 mVpp | 4.05 mV | ss_hot |
+| down_output, that lane's differential output | at most 20 mVpp | 3.78 mV | ss_hot |
 
-The figures are from `.ci/run` on a clean clone of commit eff7da4 with an
-empty HOME, which took 23 minutes on 8 cores. `signoff run
+The figures are from `.ci/run` on a clean clone of commit bbf79dc with an
+empty HOME, which took 28 minutes on 8 cores. `signoff run
 signoff/ketld.toml` ended SIGNOFF PASS with the planted output swap caught
 by the swing row and the planted pre-driver slip caught by the rlm row,
 `signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean,
 LVS matched and the planted layout fault caught, and `signoff run
 signoff/ketld_array.toml` ended SIGNOFF PASS. `signoff run
 signoff/ketld_crossed.toml` ended SIGNOFF OPEN, its one failing row being
-the swing at res_bcs_hbt_wcs (1.470 V at code 31 and 1.487 V at code 16),
-which stands in `signoff/pending`. ff_hot_2v85, which missed at 1.432 V to
-1.474 V before the coils, now reads 1.590 V.
+the swing at res_bcs_hbt_wcs (1.461 V at code 31 and 1.478 V at code 16),
+which stands in `signoff/pending`.
 
-The coils raise the swing at every corner, to 1.65 V to 1.87 V over the
-locked corners, and carry the bandwidth at ss_hot from 17.9 GHz to
-22.5 GHz with a smaller peaking capacitor across the pre-driver. The ac
-bench prints the group delay's spread from 1 GHz to 14 GHz (1.15 ps at
-ss_hot, 1.41 ps at tt, 1.92 ps at ff_cold) and the overshoot of a
-full-swing step (0.9 % at tt, 4.7 % at ff_cold). With the coils at Q 5 and
-Q 20 (`make coil_q`, doc/results/coil_q.csv) every array row still holds.
-In the array the supply loop through the two pads resonates at 0.79 GHz to
-0.89 GHz, where the damped decoupling holds the die's ripple to at most
-1.50 times the package-side ripple. The array's crosstalk rows see the
-coils' coupling; the supply path reaches the victim's transient and is
-bounded by array_psrr, and the substrate path is not simulated, because
-the kit has no substrate network.
+An offset loop from the outputs into the pre-driver holds the output's
+offset to 4.17 mV of sigma over 20 samples at ss_hot, against about 45 mV
+before it. The loop's 1 mA is taken from the pre-driver's tail, and its
+sense lines add to the output node, so the bandwidth at ss_hot fell from
+22.5 GHz to 20.5 GHz and the worst swing from 1.648 V to 1.633 V. The
+characterisation of the datasheet's section 5.3 comes from the same run:
+input S11 at -25.3 dB worst, group delay spread 1.10 ps to 1.76 ps, output
+noise 2.40 mV rms at tt (SNR 46.4 dB against the PAM4 level spacing, a
+.noise estimate), output 1 dB compression at 2.62 Vppd to 3.05 Vppd, and
+supply power with mismatch from 166.1 mW to 191.9 mW at ss_hot.
 
-The model bench reads the model within 0.90 dB of the transistors' HD3 at
-code 16 and its RLM from 0.0040 below to 0.0027 above theirs, and the
+The model bench reads the model within 0.93 dB of the transistors' HD3 at
+code 16 and its RLM from 0.0039 below to 0.0028 above theirs, and the
 model's 28 GBd run takes less than a hundredth of the transistors' CPU time
-(a ratio of 158 to 325). The trim search chooses code 31 at tt, where HD3
-is nearly flat over the codes, and codes 0 and 1 elsewhere on the model,
-and codes 0 to 2 on the transistors. The fitted coil reads 216 pH to
-230 pH, an effective value that takes in the capacitance at the coil's load
-end and between LP and LN.
+(a ratio of 186 to 232). The model leaves out the offset loop, which acts
+below 0.31 MHz.
 
-IREF at plus and minus 10 % (`make iref`, doc/results/iref_tolerance.csv)
-and the overdrive run (`make overdrive`) are records of commit 6bd4b75,
-before the coils. At 220 uA every row held except the sampled sink headroom
-at ss_cold (0.148 V), and at 180 uA the swing fell to 1.475 V at ss_hot. At
-800 mVppd and 3.15 V no HBT passed 1.47 V.
-
-The recorded runs outside CI are in doc/results: the 32-code HD3 sweep,
-the doubler alone against its base drive, the power-up, the kicked
-transient, the IREF tolerance at plus and minus 10 %, the overdrive run,
-the datasheet's typical curves, the trim records, the coils at Q 5 and
-Q 20, and the array's curves. Each file's header names the commit that made
-it, and all but the last two were made before the coils.
+The recorded runs at commit bbf79dc are the sampled pam4 run (`make
+pam4_samples`, doc/results/pam4_samples.csv), IREF at plus and minus 10 %
+(`make iref`) and the overdrive run (`make overdrive`). With 20 mismatch
+samples at ss_hot the level RLM averages 0.959 with a sigma of 0.0082 and
+falls to 0.932 at worst (sample 16, code 31), 8 of 60 values under 0.95,
+while the output offset's sigma is 4.2 mV: the loss follows the bias
+block's mismatch, not the offset (design failures, section 42). At 180 uA
+every row holds (swing 1.557 V at ss_hot), and at 220 uA every row holds
+except the sampled sink headroom at ss_cold (0.151 V). At 800 mVppd and
+3.15 V no HBT passes 1.46 V. The other records in doc/results (the 32-code
+HD3 sweep, the doubler alone, the power-up, the kicked transient, the
+typical curves, the trim records, the coils at Q 5 and Q 20 and the array's
+curves) name the older commits that made them in their headers.
 
 These items are unmet or not built yet, and stand in `signoff/pending`:
 
 | Item | Best figure | Reason |
 |---|---|---|
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
-| ketld_crossed:spec:swing | 1.470 V at res_bcs_hbt_wcs, code 31 | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; three recorded attempts before the coils (design failures, section 28), and the swing setting is the planned fix |
+| ketld_crossed:spec:swing | 1.461 V at res_bcs_hbt_wcs, code 31 | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; three recorded attempts before the coils (design failures, section 28), and the swing setting is the planned fix |
+| rlm_mismatch | 0.932 at ss_hot, sample 16, code 31 (8 of 60 values under 0.95) | the level RLM with mismatch follows the bias block's mismatch, not the offset; no row holds it yet (design failures, section 42) |
 | swing_setting | none yet | the swing setting, its search and the hot crossing are not built yet (design review, A1 and A2) |
-| offset_rows | none yet | the front end's offset cut and its rows are not built yet |
-| characterisation | none yet | return loss, group delay, noise and compression are not built yet |
 | pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
 
 The model departs from the plan in one point. Its dynamic term is fitted to
@@ -195,7 +199,10 @@ pre-driver's peaking, and the bench runs three block simulations, not four.
 
 The project needs `signoff`, the sign-off command of this machine, with
 ngspice 45, OpenVAF, KLayout (with the kit's PCells), Magic and netgen, and
-the IHP SG13G2 kit under `PDK_ROOT`. The last line of
+the IHP SG13G2 kit under `PDK_ROOT`. The kit used here is the open PDK
+whose CHANGELOG's newest entry is dated 2024-10-14 and whose versions.txt
+lists openvaf 23.5.0, ngspice 43, KLayout 0.30.3 and Magic 8.3.589 (the
+simulations run on the ngspice 45 of PATH). The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. What is
 not met yet stands in `signoff/pending`, which CI prints.
 
@@ -217,10 +224,13 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make kicked` | current kicks into the followers and the bias lines at ff_cold |
 | `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
 | `make patterns` | rewrites the benches' source patterns from benches/pattern.py and benches/array_pattern.py |
+| `make pam4_samples` | the pam4 bench at ss_hot with 20 mismatch samples, written to doc/results/pam4_samples.csv with each sample's seed |
+| `make tables` | the datasheet's row tables in doc/tables from the last `make signoff` (RUN names the run) |
+| `make device_table` | the core's device table of the datasheet, from cells/ketld_core.spice |
 
 CI (`.ci/run`) installs the packages, runs the tests, compiles the model,
-checks that the committed patterns match their generator and then runs
-`signoff run` on every configuration.
+checks that the committed patterns and the core's device table match their
+generators and then runs `signoff run` on every configuration.
 
 ## 4 Layout of the project
 
