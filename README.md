@@ -139,7 +139,9 @@ lane that is powered down.
 | down_output, that lane's differential output | at most 20 mVpp | 3.78 mV | ss_hot |
 
 The figures are from `.ci/run` on a clean clone of commit bbf79dc with an
-empty HOME, which took 28 minutes on 8 cores. `signoff run
+empty HOME, which took 28.1 minutes on 8 cores. The same run on commit
+40b030d, which changed records and documents only, gave the same verdicts
+in 30.7 minutes, just over the 30-minute aim (signoff/pending, ci_time). `signoff run
 signoff/ketld.toml` ended SIGNOFF PASS with the planted output swap caught
 by the swing row and the planted pre-driver slip caught by the rlm row,
 `signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean,
@@ -187,6 +189,7 @@ These items are unmet or not built yet, and stand in `signoff/pending`:
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
 | ketld_crossed:spec:swing | 1.461 V at res_bcs_hbt_wcs, code 31 | the HBT corner moves the devices' emitter resistance, a quarter of the degeneration; three recorded attempts before the coils (design failures, section 28), and the swing setting is the planned fix |
 | rlm_mismatch | 0.932 at ss_hot, sample 16, code 31 (8 of 60 values under 0.95) | the level RLM with mismatch follows the bias block's mismatch, not the offset; no row holds it yet (design failures, section 42) |
+| ci_time | 28.1 min (bbf79dc) and 30.7 min (40b030d) on 8 cores | the trim bench's staircase calibration and the new benches added about 4 minutes to a run that sits at the 30-minute aim |
 | swing_setting | none yet | the swing setting, its search and the hot crossing are not built yet (design review, A1 and A2) |
 | pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
 
