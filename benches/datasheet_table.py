@@ -289,6 +289,14 @@ def build(root, config, name):
     return "\n".join(text) + "\n"
 
 
+def write_table(out, text):
+    """Writes a generated table, with its folder if need be."""
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
 def main(arguments):
     if len(arguments) != 3:
         raise SystemExit(USAGE)
@@ -297,10 +305,7 @@ def main(arguments):
         text = build(pathlib.Path.cwd(), config, name)
     except TableError as error:
         raise SystemExit(f"datasheet_table.py: {error}") from None
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out}")
+    write_table(out, text)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import re
 import sys
 import textwrap
 
-from datasheet_table import WIDTH, TableError, escape, generated_by, list_table
+from datasheet_table import WIDTH, TableError, escape, generated_by, list_table, write_table
 
 USAGE = "usage: python3 benches/device_table.py NETLIST OUT.rst"
 COLUMNS = ("Stage", "Instances", "Device", "Size", "Count", "Role")
@@ -189,10 +189,7 @@ def main(arguments):
         text = build(netlist, pathlib.Path(netlist).read_text())
     except (TableError, OSError) as error:
         raise SystemExit(f"device_table.py: {error}") from None
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out}")
+    write_table(out, text)
 
 
 if __name__ == "__main__":

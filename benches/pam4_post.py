@@ -38,7 +38,8 @@ def figures(path, baud, symbols=None, first=FIRST):
     }
 
 
-FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "offset_mv": ".3f", "isi_pct": ".3f", "overshoot_pct": ".3f"}
+FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "offset_mv": ".3f", "isi_pct": ".3f",
+           "overshoot_pct": ".3f"}
 
 
 def main():

@@ -14,23 +14,16 @@ sys.path.insert(0, str(ROOT))
 
 from ketld.revision import revision  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+from record import printed  # noqa: E402
+
 RESULTS = ROOT / "doc" / "results"
 CODES   = (16, 0, 31)
 FIGURES = ("swing_v", "level_rlm", "offset_mv", "power_mw")
-LINE    = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 SEED    = re.compile(r"^\.option\s.*\bseed=(\d+)", re.MULTILINE)
 SAMPLE  = re.compile(r"_sample_(\d+)$")
 HEADER  = ["sample", "seed", "code", "swing_v", "level_rlm", "offset_mv", "power_mw"]
-
-
-def printed(log):
-    """Figures a log prints as "name = number", in order."""
-    found = []
-    for line in log.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            found.append((match.group(1), float(match.group(2))))
-    return found
 
 
 def sample_rows(folder):
