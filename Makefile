@@ -13,7 +13,7 @@ JOBS         ?= 2
 GDS          := build/gds/ketld_core.gds
 KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked pam4_samples tables device_table curves array_curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked swing_hold pam4_samples tables device_table curves array_curves clean
 
 all: test signoff
 
@@ -150,6 +150,29 @@ overdrive: setup layout
 
 $(OVERDRIVE_DIR)/%.log:
 	$(call logged_run,overdrive,$(call overdrive_sim,$(subst /, ,$*)),$(OVERDRIVE_DIR))
+
+# Swing setting chosen at 27 C and held at 0 C and 85 C at the locked
+# process corners (ss_hot stands for ss), and the pam4 pattern at every
+# setting at tt, JOBS runs at a time. The run at every setting is the
+# longest, so it goes first. signoff passes KETLD_ALL_SETTINGS on to the
+# bench, which then runs every setting with no search.
+SWING_HOLD_DIR     ?= build/swing_hold
+SWING_HOLD_CORNERS := tt ss_hot ff_cold
+SWING_HOLD_TEMPS   := 0 85
+SWING_HOLD_RUNS    := tt/settings $(foreach corner,$(SWING_HOLD_CORNERS),\
+                        $(foreach temp,$(SWING_HOLD_TEMPS),$(corner)/$(temp)))
+
+swing_hold_sim = $(if $(filter settings,$(word 2,$(1))),KETLD_ALL_SETTINGS=1) signoff sim signoff/ketld.toml \
+  swing_hold --corner $(word 1,$(1)) $(if $(filter settings,$(word 2,$(1))),,--at temp=$(word 2,$(1))) \
+  --out $(SWING_HOLD_DIR)/$(word 1,$(1))/$(word 2,$(1))
+
+swing_hold: setup layout
+	rm -rf $(SWING_HOLD_DIR)
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach run,$(SWING_HOLD_RUNS),$(SWING_HOLD_DIR)/$(run).log)
+	$(PYTHON) benches/swing_hold_report.py $(SWING_HOLD_DIR) $(SWING_HOLD_RUNS)
+
+$(SWING_HOLD_DIR)/%.log:
+	$(call logged_run,swing_hold,$(call swing_hold_sim,$(subst /, ,$*)),$(SWING_HOLD_DIR))
 
 # Every coil at Q 5 and Q 20: the array's AC runs at three corners and the
 # victim bench at ss_hot, JOBS runs at a time. The victim runs are the

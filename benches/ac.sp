@@ -89,6 +89,24 @@ print static_swing_v static_rlm
 meas tran step_peak max vout from=$&t0b to=$&t3b
 let step_overshoot_pct = 100 * (step_peak - lev3) / (lev3 - lev0)
 print step_overshoot_pct
+
+* Gain and bandwidth at the other swing settings. The shunts sit beside the
+* peaking capacitor, so each step moves the bandwidth as well as the gain.
+foreach step 1 2 3
+  alterparam setting=$step
+  reset
+  ac dec 40 100e6 60e9
+  let vin_step  = v(inp) - v(inn)
+  let gain_step = db((v(outp) - v(outn)) / vin_step)
+  meas ac gain_step_db find gain_step at=1e8
+  meas ac peak_step_db max gain_step
+  let edge_step = gain_step_db - 3
+  meas ac bw_step when gain_step=edge_step fall=last
+  let bw_step_ghz = bw_step / 1e9
+  let peaking_step_db = peak_step_db - gain_step_db
+  echo "setting = $step"
+  print gain_step_db bw_step_ghz peaking_step_db
+end
 .endc
 
 .end

@@ -39,7 +39,7 @@ RSP4   SP_4   INP_4  50
 RSN4   SN_4   INN_4  50
 
 * ------------------------------------------------------------------------------
-* Reference currents and trim pins
+* Reference currents, trim and setting pins
 * ------------------------------------------------------------------------------
 IREF1  VCC    IREF_1 {iref}
 IREF2  VCC    IREF_2 {iref}
@@ -72,14 +72,26 @@ RTR2_4 TR2    TRIM2_4  1k
 RTR1_4 TR1    TRIM1_4  1k
 RTR0_4 TR0    TRIM0_4  1k
 
+.param setting=0
+VSW1   SWD1   0      {vdd*floor(setting/2)}
+VSW0   SWD0   0      {vdd*(setting-2*floor(setting/2))}
+RSW1_1 SWD1   SW1_1    1k
+RSW0_1 SWD0   SW0_1    1k
+RSW1_2 SWD1   SW1_2    1k
+RSW0_2 SWD0   SW0_2    1k
+RSW1_3 SWD1   SW1_3    1k
+RSW0_3 SWD0   SW0_3    1k
+RSW1_4 SWD1   SW1_4    1k
+RSW0_4 SWD0   SW0_4    1k
+
 * ------------------------------------------------------------------------------
 * Array and modulator loads
 * ------------------------------------------------------------------------------
 XARRAY
-+ VCC_1 VEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1
-+ VCC_2 VEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2
-+ VCC_3 VEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3
-+ VCC_4 VEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4
++ VCC_1 VEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 SW1_1 SW0_1
++ VCC_2 VEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 SW1_2 SW0_2
++ VCC_3 VEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3 SW1_3 SW0_3
++ VCC_4 VEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4 SW1_4 SW0_4
 + ketld_array
 
 CMP1   OUTP_1 0      {cmod}

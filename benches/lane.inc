@@ -16,7 +16,7 @@ RSN    SNO    INN    50
 VOS    SN     SNO    dc {vos_in}
 
 * ------------------------------------------------------------------------------
-* Reference current and trim pins
+* Reference current, trim and setting pins
 * ------------------------------------------------------------------------------
 IREF   VCC    IREF   {iref}
 
@@ -31,9 +31,16 @@ RTR2   TR2    TRIM2  1k
 RTR1   TR1    TRIM1  1k
 RTR0   TR0    TRIM0  1k
 
+* Swing setting pins, setting 0 unless a bench sets it again after this file
+.param setting=0
+VSW1   SWD1   0      {vdd*floor(setting/2)}
+VSW0   SWD0   0      {vdd*(setting-2*floor(setting/2))}
+RSW1   SWD1   SW1    1k
+RSW0   SWD0   SW0    1k
+
 * ------------------------------------------------------------------------------
 * Lane and modulator load
 * ------------------------------------------------------------------------------
-XDUT   VCC 0 INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ketld
+XDUT   VCC 0 INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SW1 SW0 ketld
 CMP    OUTP   0      {cmod}
 CMN    OUTN   0      {cmod}

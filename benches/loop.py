@@ -53,9 +53,9 @@ write loop.raw v(outp) v(outn) v(xdut.snp) v(xdut.snn)
 
 def opened(text):
     """The top cell with the pre-driver's sense pins moved off OUTP and OUTN."""
-    pattern = re.compile(r"^(XPRE\s.*\s)OUTP OUTN( ketld_pre\s*)$", re.MULTILINE)
+    pattern = re.compile(r"^(XPRE\s.*\s)OUTP OUTN( SW1 SW0 ketld_pre\s*)$", re.MULTILINE)
     if len(pattern.findall(text)) != 1:
-        raise ValueError("the top cell has no single XPRE line ending in OUTP OUTN ketld_pre")
+        raise ValueError("the top cell has no single XPRE line ending in OUTP OUTN SW1 SW0 ketld_pre")
     text = pattern.sub(r"\1SNP SNN\2", text)
     if text.count(".ends ketld\n") != 1:
         raise ValueError("the top cell has no single .ends ketld")

@@ -23,6 +23,7 @@ import pam4_post  # noqa: E402
 # Runs
 # ------------------------------------------------------------------------------
 CODES          = (0, 8, 16, 24, 31)   # codes of the static transfer
+SETTINGS       = (1, 2, 3)            # swing settings fitted against setting 0
 SETTLE_SYMBOLS = 28
 PRBS_SYMBOLS   = 224
 
@@ -58,6 +59,23 @@ alter @iop[acmag] = 0.5
 alter @ion[acmag] = 0.5
 ac dec 20 100e6 100e9
 write ac_output.raw v(outp) v(outn)
+.endc
+.end
+"""
+
+# signal path at each swing setting
+SETTING_AC = FIXTURE + """
+VCC    VCC    0      {{vdd}}
+VSIG   SP     SN     dc 0 ac 1
+
+.control
+save {vectors}
+foreach choice {settings}
+  alterparam setting=$choice
+  reset
+  ac dec 20 100e6 100e9
+  write setting_$choice {vectors}
+end
 .endc
 .end
 """
@@ -137,8 +155,8 @@ def sample_levels(plot, levels):
 # Model
 # ------------------------------------------------------------------------------
 SUBCIRCUIT = """* KETLD lane model, parameters fitted by benches/model.py
-.subckt ketld VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-NLANE VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ketld_fit
+.subckt ketld VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SW1 SW0
+NLANE VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SW1 SW0 ketld_fit
 .model ketld_fit ketld_model
 {parameters}
 .ends ketld
@@ -207,6 +225,31 @@ def block_ac(setup, top):
     }
 
 
+def setting_ac(folder, top, settings, probes):
+    """Signal responses at each setting, against the pins' differential input.
+
+    probes maps a name to the pair of nodes whose difference it is.
+    """
+    nodes = [node for pair in probes.values() for node in pair]
+    vectors = " ".join(f"v({node})" for node in ["inp", "inn", *nodes])
+    deck = SETTING_AC.format(title="KETLD responses at the swing settings", top=top, code=16, root=ROOT,
+                             vectors=vectors, settings=" ".join(str(setting) for setting in settings))
+    run(folder, "setting_ac", deck, "the responses at the swing settings")
+    result = {}
+    for setting in settings:
+        signal = rawfile.read(folder / f"setting_{setting}")
+        vin = signal["v(inp)"] - signal["v(inn)"]
+        result[setting] = {name: (signal[f"v({plus})"] - signal[f"v({minus})"]) / vin
+                           for name, (plus, minus) in probes.items()}
+        result[setting]["frequency"] = signal["frequency"].real
+    return result
+
+
+def block_settings(setup, top):
+    probes = {"gm": ("xdut.gmp", "xdut.gmn"), "out": ("outp", "outn")}
+    return setting_ac(setup["folder"] / "block_settings", top, SETTINGS, probes)
+
+
 def block_static(setup, top):
     folder = setup["folder"] / "block_static"
     levels = staircase()
@@ -243,8 +286,8 @@ def pattern_rlm(folder, name, deck, symbols, baud, what):
 # Fits
 # ------------------------------------------------------------------------------
 
-def fit(setup, ac, static):
-    """Model parameters from the block responses and the static transfer."""
+def fit(setup, ac, static, settings):
+    """Model parameters from the block responses, the static transfer and the settings' responses."""
     frequency = ac["frequency"]
     parameters = {}
 
@@ -271,6 +314,17 @@ def fit(setup, ac, static):
                                                      pairs=[(4e-12, 0.6), (2e-12, 0.6)], limit=FIT_LIMIT)
     parameters["tz"] = zeros[0]
     (parameters["t1"], parameters["q1"]), (parameters["t2"], parameters["q2"]) = pairs
+
+    # each swing setting against setting 0: the path's gain and its zero,
+    # with the pole pairs of setting 0
+    setting_errors = {}
+    for setting in SETTINGS:
+        if not np.allclose(settings[setting]["frequency"], frequency):
+            raise lanefit.FitError(f"setting {setting} was run at other frequencies than setting 0")
+        gain, zero, error = lanefit.fit_setting(frequency, settings[setting]["gm"], ac["gm"], parameters["tz"], pairs,
+                                                limit=FIT_LIMIT)
+        parameters[f"g{setting}"], parameters[f"tz{setting}"] = gain, zero
+        setting_errors[f"setting{setting}_fit_error"] = error
 
     # base drive at B3: its own pole, then a zero and a pole pair
     zeros, poles, pairs, b3_error = lanefit.fit_response(frequency, ac["b3"], zeros=[35e-12], poles=[80e-12],
@@ -299,7 +353,7 @@ def fit(setup, ac, static):
     parameters["a3d"] = 0.0
 
     errors = {"gm_fit_error": gm_error, "b3_fit_error": b3_error, "output_fit_error": output_error,
-              "core_fit_error": core_error}
+              "core_fit_error": core_error, **setting_errors}
     return parameters, errors
 
 
@@ -352,7 +406,8 @@ def main():
     # block runs and fits
     ac = block_ac(setup, lane_top)
     static = block_static(setup, lane_top)
-    parameters, errors = fit(setup, ac, static)
+    settings = block_settings(setup, lane_top)
+    parameters, errors = fit(setup, ac, static, settings)
 
     symbols = edge_symbols()
     deck = pattern_deck("KETLD lane, edge pattern", lane_top, 16, symbols, setup, "edges.raw", False)
@@ -366,6 +421,19 @@ def main():
     for name, value in errors.items():
         print(f"{name} = {value:.5f}")
     print(f"coil_ph = {parameters['l_o'] * 1e12:.2f}")
+    print(f"setting0_zero_ps = {parameters['tz'] * 1e12:.3f}")
+    for setting in SETTINGS:
+        print(f"setting{setting}_gain_db = {20 * np.log10(parameters[f'g{setting}']):.3f}")
+        print(f"setting{setting}_zero_ps = {parameters[f'tz{setting}'] * 1e12:.3f}")
+
+    # low-frequency gain step to the highest setting, model against transistors
+    model_settings = setting_ac(folder / "model_settings", model.top("settings"), (0, SETTINGS[-1]),
+                                {"out": ("outp", "outn")})
+    step_lane = lanefit.gain_step_db(settings[SETTINGS[-1]]["out"], ac["out"])
+    step_model = lanefit.gain_step_db(model_settings[SETTINGS[-1]]["out"], model_settings[0]["out"])
+    print(f"setting_gain_step_lane_db = {step_lane:.3f}")
+    print(f"setting_gain_step_model_db = {step_model:.3f}")
+    print(f"setting_gain_error_db = {step_model - step_lane:.3f}")
     print(f"edges_lane_rlm = {edges['level_rlm']:.5f}")
 
     # trim search on the model, HD3 at code 16 on both

@@ -57,7 +57,7 @@ VSIG   SP     SN     dc 0
 RSP    SP     INP    50
 RSN    SN     INN    50
 {trim_lines}
-XDUT   VCC 0 INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ketld
+XDUT   VCC 0 INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SW1 SW0 ketld
 CMP    OUTP   0      {{cmod}}
 CMN    OUTN   0      {{cmod}}
 
@@ -70,8 +70,10 @@ write power_up.raw {vectors}
 """
 
 # Set pins are tied to the supply ahead of VLANE through 1 kohm, so they rise
-# with it and their current stays out of the lane's own.
-TRIM_SET = "\n".join(f"RTR{bit}   SUPPLY TRIM{bit}  1k" for bit in range(4, -1, -1)) + "\n"
+# with it and their current stays out of the lane's own. The setting pins go
+# with the trim pins, so the set case powers up at the highest setting.
+TRIM_SET = ("\n".join(f"RTR{bit}   SUPPLY TRIM{bit}  1k" for bit in range(4, -1, -1)) + "\n"
+            + "\n".join(f"RSW{bit}   SUPPLY SW{bit}    1k" for bit in (1, 0)) + "\n")
 
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,9 @@ KETLD collector-emitter stress at full swing
 .include lane.inc
 .include outer_pattern.inc
 
+* highest swing setting, since a host may choose any
+.param setting=3
+
 VCC    VCC    0      dc {vdd} sin({vdd} {ripple/2} {fripple})
 
 .csparam tstop={44*tsym}

@@ -2,12 +2,12 @@
 * ketld.spice : KETLD driver lane top cell
 * ==============================================================================
 
-.subckt ketld VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt ketld VCC VEE INP INN OUTP OUTN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SW1 SW0
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN OUTP OUTN ketld_pre
+XPRE   VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN OUTP OUTN SW1 SW0 ketld_pre
 XCORE  VCC VEE GMP GMN BDP BDN TAIL BDTAIL B3P B3N OUTP OUTN LP LN ketld_core
 XBIAS  VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N ketld_bias
 

@@ -3,18 +3,18 @@
 * ==============================================================================
 
 .subckt ketld_array
-+ VCC_1 VEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1
-+ VCC_2 VEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2
-+ VCC_3 VEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3
-+ VCC_4 VEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4
++ VCC_1 VEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 SW1_1 SW0_1
++ VCC_2 VEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 SW1_2 SW0_2
++ VCC_3 VEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3 SW1_3 SW0_3
++ VCC_4 VEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4 SW1_4 SW0_4
 
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
-XLANE1 LVCC_1 LVEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 ketld
-XLANE2 LVCC_2 LVEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 ketld
-XLANE3 LVCC_3 LVEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3 ketld
-XLANE4 LVCC_4 LVEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4 ketld
+XLANE1 LVCC_1 LVEE_1 INP_1 INN_1 OUTP_1 OUTN_1 IREF_1 TRIM4_1 TRIM3_1 TRIM2_1 TRIM1_1 TRIM0_1 SW1_1 SW0_1 ketld
+XLANE2 LVCC_2 LVEE_2 INP_2 INN_2 OUTP_2 OUTN_2 IREF_2 TRIM4_2 TRIM3_2 TRIM2_2 TRIM1_2 TRIM0_2 SW1_2 SW0_2 ketld
+XLANE3 LVCC_3 LVEE_3 INP_3 INN_3 OUTP_3 OUTN_3 IREF_3 TRIM4_3 TRIM3_3 TRIM2_3 TRIM1_3 TRIM0_3 SW1_3 SW0_3 ketld
+XLANE4 LVCC_4 LVEE_4 INP_4 INN_4 OUTP_4 OUTN_4 IREF_4 TRIM4_4 TRIM3_4 TRIM2_4 TRIM1_4 TRIM0_4 SW1_4 SW0_4 ketld
 
 * ------------------------------------------------------------------------------
 * Supply rails

@@ -2,7 +2,7 @@
 * ketld_pre.spice : input followers, pre-driver and level shift
 * ==============================================================================
 
-.subckt ketld_pre VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN SENP SENN
+.subckt ketld_pre VCC VEE INP INN NB NCAS NCASF GMP GMN BDP BDN SENP SENN SW1 SW0
 
 * ------------------------------------------------------------------------------
 * Input terminations and followers
@@ -83,12 +83,34 @@ XRECB ECB  VEE  VEE  rppd w=2u l=1.65u
 XREP9  S9  PT   VEE  rppd w=5u l=0.61u
 XREP10 S10 PT   VEE  rppd w=5u l=0.61u
 
+* Swing setting. Each bit shunts the emitters through a split resistor with
+* an hv nmos in the middle. The shunt carries signal current only, so no DC
+* level moves with the setting. The steps are about 8 % of DC gain, and each
+* switch's on resistance (150 ohm and 75 ohm) is a fifth of its bit. The
+* capacitors hold each bit's time constant near the emitter peaking's, so
+* the steps keep most of their size at 28 GBd.
+XRS0A S9   SH0A VEE  rppd w=1.6u l=1.65u
+XCS0A S9   SH0A cap_cmim w=4u l=4u
+XMS0  SH0A SW0  SH0B VEE  sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XRS0B SH0B S10  VEE  rppd w=1.6u l=1.65u
+XCS0B SH0B S10  cap_cmim w=4u l=4u
+XRS1A S9   SH1A VEE  rppd w=3.2u l=1.65u
+XCS1A S9   SH1A cap_cmim w=5.7u l=5.7u
+XMS1  SH1A SW1  SH1B VEE  sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XRS1B SH1B S10  VEE  rppd w=3.2u l=1.65u
+XCS1B SH1B S10  cap_cmim w=5.7u l=5.7u
+
+* 20 kohm pull-downs, so open pins give setting 0
+XRPS1 SW1  VEE  VEE  rppd w=0.5u l=38.2u
+XRPS0 SW0  VEE  VEE  rppd w=0.5u l=38.2u
+
 * The lane's peaking sits here, where the modulation is about 15 %. A
 * capacitor across RE would strip the transconductor's degeneration on
 * the edges, where its current swings furthest. Sized with the output
-* coils, which now carry most of the output pole: 7.8 um rather than 8.5 um
-* holds the peaking at ff_cold near 0.6 dB and gains RLM at ss_hot.
-XCP   S9   S10  cap_cmim w=7.8u l=7.8u
+* coils, which now carry most of the output pole, and with the setting's
+* open switches, whose junctions reach the emitters through the shunts:
+* 7 um holds the peaking at ff_cold near 0.5 dB.
+XCP   S9   S10  cap_cmim w=7u l=7u
 
 * 9 mA tail, cascoded. The offset loop's 1 mA makes up the loads' 10 mA.
 XQS9A PTS  NB   ES9A VEE  npn13G2 Nx=9

@@ -111,6 +111,10 @@ The pins of the lane are listed below.
      - input
      - static trim code, 0 V or VCC, TRIM4 is the most significant bit, an
        open pin reads 0
+   * - SW1, SW0
+     - input
+     - static swing setting 0 to 3, 0 V or VCC, SW1 is the more
+       significant bit, an open pin reads 0 (section 7.3)
    * - VCC
      - supply
      - 3.0 V
@@ -255,8 +259,11 @@ too short) are each caught by their rows in the same run.
 ----------------------------
 
 The lane's rows at the crossed and IREF corners of section 4
-(signoff/ketld_crossed.toml) are listed below. Every row is met except the
-swing at res_bcs_hbt_wcs (section 10).
+(signoff/ketld_crossed.toml) are listed below. The swing and RLM rows read
+the swing bench, which runs the search of section 7.4 at each corner and
+then the pam4 pattern at the chosen setting. Every row is met except the
+level RLM at res_bcs_hbt_wcs_hot, where the search chooses setting 3
+(section 10).
 
 .. include:: tables/ketld_crossed_electrical.rst
 
@@ -367,8 +374,8 @@ plot`` on the layout of commit c78c55d, with LP and LN.
    extracted for every bench. LP and LN leave on the north side beside
    OUTP and OUTN.
 
-7 Trim
-======
+7 Trim and swing setting
+========================
 
 7.1 Procedure
 -------------
@@ -514,6 +521,92 @@ compares it with the code that the trim bench chooses on the transistors
 The two codes lie at most two codes apart, and the model's code costs at
 most 0.02 dB of THD on the transistors.
 
+7.3 Swing setting
+-----------------
+
+The pins SW1 and SW0 select one of four gains of the pre-driver. Each bit
+switches a resistor, with a capacitor beside it, across the pre-driver's
+emitters through an hv nmos, so the setting moves no DC level and needs no
+settling beyond the pins' own. Open pins give setting 0, which meets every
+row of section 5.1. The steps are about 8 % of DC gain, and they keep most
+of that at 28 GBd. The bandwidth falls with each step, as the table below
+shows at ss_hot (ac bench, working tree of this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - SW1, SW0
+     - Gain at 100 MHz (dB)
+     - Bandwidth (GHz)
+   * - 0
+     - 0, 0
+     - 12.63
+     - 20.1
+   * - 1
+     - 0, 1
+     - 13.34
+     - 18.8
+   * - 2
+     - 1, 0
+     - 13.96
+     - 17.9
+   * - 3
+     - 1, 1
+     - 14.52
+     - 17.0
+
+7.4 Swing search
+----------------
+
+The setting is chosen by a search that a host or tester runs with the lane
+in its application, after power-up and again whenever the die temperature
+has moved by 20 K since the last search:
+
+1. Set the trim code to 31, the code with the least swing, and drive INP
+   and INN with a 28 GBd pattern of outer levels at full input (400 mVppd),
+   in runs of one to four symbols.
+2. Starting at setting 0, measure the outer swing at the symbol centres
+   and step the setting up while it falls short of the aim. A setting
+   outside 0 to 3 is never set, and none is measured twice.
+3. Keep the lowest setting that reaches the aim, or setting 3 when none
+   does, and restore the trim code.
+
+The aim is 1.5 V divided by the least ratio of the pam4 swing to this
+measurement (0.99) and by the swing that the lane may lose in 20 K (2 %),
+which is 1.546 V. At a fixed setting the swing falls as the die warms,
+because re grows with temperature: at tt it reads 1.781 V at 0 C, 1.737 V
+at 27 C and 1.638 V at 85 C, 5.7 % over the 58 K above 27 C or 2.0 % in
+20 K (``make swing_hold``, doc/results/swing_hold.csv). A setting chosen at
+27 C holds 1.5 V at 0 C and 85 C at every locked process corner, 1.597 V
+at worst (ff_cold at 85 C).
+
+The swing at each setting at tt is listed below (``make swing_hold``,
+doc/results/swing_setting.csv), least over codes 0, 16 and 31. A host may
+set any setting, and the RLM falls as the swing grows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Swing (V)
+     - Level RLM
+   * - 0
+     - 1.737
+     - 0.971
+   * - 1
+     - 1.864
+     - 0.966
+   * - 2
+     - 1.985
+     - 0.958
+   * - 3
+     - 2.095
+     - 0.952 A measurement that fails stops the search. The same
+search (ketld/swing.py) runs on the transistors in the swing bench of the
+crossed configuration, which then runs the PRBS13Q pattern at the chosen
+setting.
+
 8 Behavioural model
 ===================
 
@@ -522,9 +615,11 @@ a bench can use either. It compiles with OpenVAF (``make model``) and has no
 events. Its equations are:
 
 * input: 50 ohm from each input to a node held from VCC through 1 kohm;
-* transconductor path: ut = vin (1 + s tz) / ((1 + s t1/q1 + (s t1)^2)
+* transconductor path: ut = g vin (1 + s tz) / ((1 + s t1/q1 + (s t1)^2)
   (1 + s t2/q2 + (s t2)^2)), the pre-driver's peaking zero and the poles of
-  the pre-driver, its followers and the core's input;
+  the pre-driver, its followers and the core's input, where the swing
+  setting sets the gain g (1, g1, g2 or g3) and the zero (tz, tz1, tz2 or
+  tz3), blended over the two pins' smooth thresholds;
 * base-drive path: ub = vin (1 + s tzb) / ((1 + s tb) (1 + s tb2/qb +
   (s tb2)^2)), with the pole at B3 first, and vb = ub (n0 + code) / (n0 + 16);
 * odd transfer: y = a1 ut + a3 ut^3 + a5 ut^5 + a7 ut^7 + vb (b1 + b3 ut^2
@@ -546,6 +641,17 @@ transistors' own RLM at 28 GBd lies 0.02 below their static one. The
 curvature term a3d carries that dynamic compression and is fitted by
 bisection to the edge pattern's RLM. It grows with the square of frequency,
 so it moves the 1 GHz tone's HD3 by 0.2 dB or less.
+
+The gain and zero of settings 1 to 3 are fitted from the lane's small-signal
+response at each setting against setting 0, with the poles of setting 0
+held. The model's low-frequency step to setting 3 lies within 0.016 dB of
+the lane's at the four locked corners (model bench, working tree of this
+revision). At ss_hot the lane's peaking sits in the fitted poles rather
+than in the zero, so tz2 and tz3 fit at zero there and the model's response
+at setting 3 departs further from the lane's above 20 GHz. The model's
+compression at settings 1 to 3 follows the core's input only, since the
+pre-driver's own, which grows as the shunts take its degeneration, is not
+modelled.
 
 The model leaves out the offset loop. The loop acts below 0.31 MHz and the
 model's parameters are fitted on runs that start from rest, so the two agree
@@ -766,23 +872,24 @@ The items below are unmet and stand in ``signoff/pending``.
      - out of reach after three recorded attempts (design failures,
        sections 1, 11 and 12). The doubler alone reads only 0.6 dB to
        0.8 dB below its cascode point at the cancellation condition.
-   * - swing at the crossed corner res_bcs_hbt_wcs (0 C, 2.85 V)
-     - 1.461 V at code 31, 1.478 V at code 16
-     - missed after three recorded attempts before the coils, which raised
-       it from 1.329 V (design failures, section 28). The HBT corner moves
-       the devices' emitter resistance, which is a quarter of the
-       degeneration. A swing setting with its search is the planned fix.
+   * - level RLM at the crossed corner res_bcs_hbt_wcs_hot (85 C, 2.85 V)
+     - 0.948 at setting 3, with 1.560 V of swing at code 31
+     - missed after three recorded attempts (design failures, sections 43,
+       44 and 46). At that corner the RLM falls by about 0.1 for each volt
+       of swing above 1.3 V, and most of the compression is in the core's
+       transconductor. The swing there is met.
    * - level RLM with mismatch (no row yet)
      - 0.932 at ss_hot, sample 16 (seed 16), code 31; 8 of 60 values under
        0.95 (``make pam4_samples`` at commit bbf79dc)
      - the loss follows the mismatch of ketld_bias, not the output offset,
        which the loop holds to 4.2 mV of sigma (design failures, section
        42)
-   * - swing setting, its search and the hot crossing
-     - not built
-     - the pins SW1 and SW0, the search that chooses a setting, the
-       crossing res_bcs_hbt_wcs at 85 C and the gain recovered over
-       temperature are not built yet
+   * - gain held over temperature
+     - 6.6 % lost from 0 C to 85 C at the low-gain crossing
+     - not built. Both ends of the gain spread are at 85 C, so a gain that
+       rises with temperature lifts the high-gain crossing, whose RLM
+       binds (design failures, section 44). The search's margin and its
+       repetition every 20 K carry the drift.
    * - drawn pre-driver and bias
      - not built
      - the layouts of ketld_pre, with its offset loop, and ketld_bias are

@@ -336,22 +336,27 @@ listed below in the same form.
        core extracted, because re grows with temperature, so a fixed gain
        cannot give 1.5 V there and an RLM of 0.955 at the opposite crossing.
      - serious
-     - The hot crossing joins the crossed configuration, the gain that re
-       loses with temperature is recovered, and a swing setting on two pins
-       is chosen by a search. Not built yet. The coils raise the swing at
-       the cold crossing to 1.470 V (design failures, section 28).
-     - the crossed swing and rlm_lane rows at the chosen setting, not
-       built yet; pending rows ``ketld_crossed:spec:swing`` and
-       ``swing_setting``
+     - The hot crossing is a corner of the crossed configuration
+       (res_bcs_hbt_wcs_hot), and a swing setting on the pins SW1 and SW0
+       is chosen there by the search. Its top setting reads 1.560 V at
+       code 31, but its level RLM is 0.948, and the gain that re loses
+       with temperature is not recovered, because both ends of the gain
+       spread are at 85 C (design failures, sections 43, 44 and 46).
+     - the crossed swing and rlm_lane rows at the chosen setting (swing
+       bench) and the bw_setting row, from the CI run named in the
+       README; pending rows ``ketld_crossed:spec:rlm_lane`` and
+       ``gain_recovery``
    * - A2
      - A search on small-signal gain stops on a setting that gives 1.468 V
        at 28 GBd where its gain predicts 1.574 V.
      - serious
-     - The search measures the outer swing at full input and code 31, and
-       aims above 1.5 V by its measured ratio to the pam4 bench and the
-       stated drift. Not built yet.
-     - the search's command bench and its tests, not built yet; pending
-       row ``swing_setting``
+     - The search measures the outer swing on a 28 GBd outer-level pattern
+       at full input and code 31, and aims at 1.5 V over its least ratio
+       to the pam4 bench's swing (0.99) and the drift in 20 K (2 %). The
+       pam4 swing at the chosen setting lies within about 1 % above the
+       search's reading at code 31.
+     - tests/test_swing.py and the swing bench of the crossed
+       configuration, which prints the ratio (pam4_ratio) at every corner
    * - A3
      - 160 pH at Q 10 with the 8.5 um peaking capacitor peaks by 1.55 dB at
        ff_cold.

@@ -670,3 +670,71 @@ schematic runs of the working tree after commit fc12af3. The RLM with
 mismatch is not fixed in this revision and stands in signoff/pending
 (rlm_mismatch). A row that holds it waits for the drawing of ketld_bias,
 where its reference and DAC are to get their common-centroid arrays.
+
+43 Emitter shunts alone did not reach 1.5 V at the hot low-gain crossing
+=========================================================================
+
+The swing setting's first cut shunted the pre-driver's emitters with two
+switched rppd bits and no capacitors. At res_bcs_hbt_wcs and 85 C its top
+setting read 1.4735 V at a level RLM of 0.9555 on the pam4 bench (working
+tree after commit 21699d4, schematic pre-driver and bias, core extracted),
+from 1.317 V and 0.9666 with the pins open. The shunts lie beside the
+peaking capacitor, so a DC step of 7.5 % at that corner was 5 % at 28 GBd,
+and each step took about 0.004 of RLM. The fix was larger steps with a
+capacitor beside each shunt resistor (section 46).
+
+44 A temperature share in the loads lifted the high-gain crossing
+==================================================================
+
+The gain that the lane loses from 0 C to 85 C, 6.6 % at the low-gain
+crossing, was to be recovered by making a quarter of each pre-driver load
+rsil (3100 ppm/K) in series with rppd. At res_bcs_hbt_wcs and 85 C the top
+setting then read 1.514 V at an RLM of 0.954, but res_wcs_hbt_bcs, which is
+also at 85 C and at the high end of rsil's corner, rose from 1.905 V to
+2.064 V with the pins open and its RLM fell from 0.960 to 0.949 (pam4
+bench, working tree). The two ends of the lane's gain spread are both at
+85 C, so a gain that rises with temperature cannot narrow the spread
+between them, and rsil's wider corner widens it. The loads stay rppd. A
+tail current 6 % higher at that corner, as a PTAT share would give, moved
+the top setting's static swing by 0.5 % and its static RLM by less than
+0.001 in either the pre-driver or the transconductor (ac-style static
+bench, working tree), so no PTAT share was added either. The drift is
+carried instead by the search's margin and its repetition every 20 K
+(datasheet, section 7.4), and stands in signoff/pending.
+
+45 The setting's open switches peaked the lane
+===============================================
+
+With the switches off, their junction capacitance reaches the emitters
+through half of each shunt resistor and acts as more peaking capacitance.
+The ac bench read 23.5 GHz at ss_hot where it had read 20.5 GHz, 1.07 dB
+of peaking at ff_cold and a step overshoot of 7.1 % (working tree). The
+peaking capacitor went from 7.8 um to 7 um, which gives 20.1 GHz at ss_hot
+and 0.43 dB at ff_cold.
+
+46 No setting meets both rows at the hot low-gain crossing
+==========================================================
+
+With steps of about 8 % at DC (8.5 %, 7.4 % and 6.7 % at ss_hot) and a
+capacitor beside each shunt resistor, the steps on the 28 GBd outer pattern
+at res_bcs_hbt_wcs and 85 C are 6.3 %, 5.5 % and 4.7 %, and the top
+setting reads 1.560 V to 1.612 V at a level RLM of 0.948 (swing bench of
+the crossed configuration, working tree before the commit that adds the
+setting). Over the three attempts the RLM at that corner falls by
+about 0.1 for each volt of swing above 1.3 V, so 1.5 V and 0.955 cannot
+both hold there. A static run at the top setting puts 62 % of the level
+compression in the core and 38 % in the pre-driver. The search therefore
+chooses the setting that clears the swing, and the RLM at that corner
+stays in signoff/pending. The core's transconductor holds the rest
+(section 28), and it is drawn.
+
+47 The model's transient stalled once it took the setting's zero
+================================================================
+
+With the zero of the swing setting written as a factor outside the time
+derivative (tzs times ddt of the path's node), the model's staircase run
+took steps of about 25 fs and had not finished after 9 minutes at tt and
+ss_hot. Written as the derivative of the product, as the other terms are,
+the same parameters ran in 0.07 s and gave the same output to 5e-15 V
+(model bench, working tree). The model keeps the factor inside ddt and says
+so beside it.

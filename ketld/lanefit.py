@@ -102,6 +102,60 @@ def fit_response(frequency, measured, zeros=(), poles=(), pairs=(), limit=None, 
             tuple((float(tau), float(quality)) for tau, quality in found[2]), float(np.sqrt(cost / frequency.size)))
 
 
+def fit_setting(frequency, measured, reference, zero, pairs, limit=None, tolerance=0.2):
+    """Gain and zero of a setting against the reference setting's fitted pole pairs.
+
+    measured and reference are the same path's responses at the setting and
+    at the reference setting. The gain is their ratio at the lowest
+    frequency, and must be real and positive. The zero (starting value zero,
+    s) is fitted to measured with the pairs ((t, q)) held, up to limit (Hz).
+    Returns (gain, zero, rms relative error).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    measured = np.asarray(measured, dtype=complex)
+    reference = np.asarray(reference, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != measured.shape or frequency.shape != reference.shape \
+            or frequency.size < 4:
+        raise FitError("frequency and both responses must be 1-D arrays of the same length")
+    for value in (measured, reference):
+        if not np.all(np.isfinite(value)) or np.any(value == 0):
+            raise FitError("a response holds a zero, NaN or infinite value")
+    if not zero > 0 or not pairs:
+        raise FitError("need a positive starting zero and the reference's pole pairs")
+
+    # gain step at the lowest frequency, where both responses are flat
+    ratio = measured[0] / reference[0]
+    if not ratio.real > 0 or abs(ratio.imag) > 0.05 * abs(ratio):
+        raise FitError(f"setting's response is not in phase with the reference's ({ratio:.3g})")
+
+    used = frequency <= (limit if limit is not None else frequency.max())
+    if np.count_nonzero(used) < 4:
+        raise FitError("too few points below the fit's limit")
+    frequency, target = frequency[used], measured[used] / measured[0]
+
+    def residual(logs):
+        value = response(frequency, np.exp(logs), (), pairs)
+        error = (value / value[0] - target) / np.abs(target)
+        return np.concatenate([error.real, error.imag])
+
+    logs, cost = least_squares(residual, np.log([zero]))
+    error = float(np.sqrt(cost / frequency.size))
+    if not error <= tolerance:
+        raise FitError(f"setting's response fits to {error:.3g} rms, above {tolerance:g}")
+    return float(ratio.real), float(np.exp(logs[0])), error
+
+
+def gain_step_db(measured, reference):
+    """Gain of a response over a reference response at their lowest frequency (dB)."""
+    measured = np.asarray(measured, dtype=complex)
+    reference = np.asarray(reference, dtype=complex)
+    if measured.ndim != 1 or measured.shape != reference.shape or measured.size == 0:
+        raise FitError("both responses must be 1-D arrays of the same length")
+    if not (np.isfinite(measured[0]) and np.isfinite(reference[0])) or measured[0] == 0 or reference[0] == 0:
+        raise FitError("a response's first point is zero, NaN or infinite")
+    return float(20 * np.log10(abs(measured[0]) / abs(reference[0])))
+
+
 def output_impedance(frequency, resistance, inductance, capacitance):
     """(R + s L) / (1 + s R C + s^2 L C), a load and its coil across the node's capacitance."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)

@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SW1, SW0);
+    inout VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SW1, SW0;
+    electrical VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SW1, SW0;
 
     // path signals, held as voltages on unit conductances
     electrical TCM, UT1, DT1, UT, DT, UB1, UB, DB, YC;
@@ -28,6 +28,15 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
     parameter real q1      = 0.6     from (0:inf);
     parameter real t2      = 2e-12   from (0:inf);
     parameter real q2      = 0.6     from (0:inf);
+
+    // transconductor path at swing settings 1 to 3, its gain over setting 0
+    // and its zero
+    parameter real g1      = 1       from (0:inf);
+    parameter real g2      = 1       from (0:inf);
+    parameter real g3      = 1       from (0:inf);
+    parameter real tz1     = 8e-12   from [0:inf);
+    parameter real tz2     = 8e-12   from [0:inf);
+    parameter real tz3     = 8e-12   from [0:inf);
 
     // base-drive path: its pole at B3, a zero and a pole pair above; its gain
     // follows the pair's tail, n0 fixed units and one unit a code step
@@ -61,7 +70,7 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
     parameter real i_q     = 30e-3   from [0:inf);
     parameter real v_logic = 0.05    from (0:inf);
 
-    real vin, ut, curvature, vb, y, code, half;
+    real vin, ut, curvature, vb, y, code, half, sw1, sw0, gain, tzs;
 
     analog begin
         // trim code from the pins, each bit a smooth threshold at VCC/2
@@ -77,6 +86,17 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
         I(TRIM1, VEE) <+ 1e-9 * V(TRIM1, VEE);
         I(TRIM0, VEE) <+ 1e-9 * V(TRIM0, VEE);
 
+        // swing setting from its two pins, read like the trim bits
+        sw1 = 0.5 * (1 + tanh((V(SW1, VEE) - half) / v_logic));
+        sw0 = 0.5 * (1 + tanh((V(SW0, VEE) - half) / v_logic));
+        I(SW1, VEE) <+ 1e-9 * V(SW1, VEE);
+        I(SW0, VEE) <+ 1e-9 * V(SW0, VEE);
+
+        // Gain and zero are blended bilinearly over the smooth bits, so they
+        // move continuously with the pins and are exact at the four settings.
+        gain = (1 - sw1) * (1 - sw0) + (1 - sw1) * sw0 * g1 + sw1 * (1 - sw0) * g2 + sw1 * sw0 * g3;
+        tzs  = (1 - sw1) * (1 - sw0) * tz + (1 - sw1) * sw0 * tz1 + sw1 * (1 - sw0) * tz2 + sw1 * sw0 * tz3;
+
         // terminations to a common node tied to VCC; IREF is a plain load
         I(INP, TCM)   <+ V(INP, TCM) / r_in;
         I(INN, TCM)   <+ V(INN, TCM) / r_in;
@@ -84,12 +104,14 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
         I(IREF, VEE)  <+ V(IREF, VEE) / r_iref;
         vin = V(INP, INN);
 
-        // transconductor path to the core's inputs
-        // UT = vin (1 + s tz) / ((1 + s t1 / q1 + (s t1)^2) (1 + s t2 / q2 + (s t2)^2))
+        // transconductor path to the core's inputs, at the setting's gain and zero
+        // UT = gain vin (1 + s tzs) / ((1 + s t1 / q1 + (s t1)^2) (1 + s t2 / q2 + (s t2)^2))
+        // Keep tzs inside ddt. As a factor outside it, the transient stalled on
+        // femtosecond steps with some fitted parameter sets.
         I(UT1) <+ ddt(t1 * V(UT1)) - V(DT1);
-        I(DT1) <+ ddt(t1 * V(DT1)) + V(DT1) / q1 + V(UT1) - vin;
+        I(DT1) <+ ddt(t1 * V(DT1)) + V(DT1) / q1 + V(UT1) - gain * vin;
         I(UT)  <+ ddt(t2 * V(UT)) - V(DT);
-        I(DT)  <+ ddt(t2 * V(DT)) + V(DT) / q2 + V(UT) - V(UT1) - ddt(tz * V(UT1));
+        I(DT)  <+ ddt(t2 * V(DT)) + V(DT) / q2 + V(UT) - V(UT1) - ddt(tzs * V(UT1));
 
         // base-drive path to B3
         // UB = vin (1 + s tzb) / ((1 + s tb) (1 + s tb2 / qb + (s tb2)^2))
@@ -104,7 +126,7 @@ module ketld_model(VCC, VEE, INP, INN, OUTP, OUTN, IREF, TRIM4, TRIM3, TRIM2, TR
         // the static terms miss. It grows with the square of frequency, so the
         // 1 GHz tone hardly sees it.
         ut = V(UT);
-        curvature = (V(UT1) + tz * V(DT1) / t1 - V(UT) - V(DT) / q2) / (t2 * t2);
+        curvature = (V(UT1) + tzs * V(DT1) / t1 - V(UT) - V(DT) / q2) / (t2 * t2);
         vb = (n0 + code) / (n0 + 16) * V(UB);
         y  = a1 * ut + a3 * pow(ut, 3) + a5 * pow(ut, 5) + a7 * pow(ut, 7)
            + vb * (b1 + b3 * pow(ut, 2) + b5 * pow(ut, 4) + b7 * pow(ut, 6))

@@ -118,3 +118,53 @@ def test_de_bruijn_holds_every_word_once():
     cyclic = np.concatenate([sequence, sequence[:2]])
     words = {tuple(cyclic[index:index + 3]) for index in range(64)}
     assert len(words) == 64
+
+
+# ------------------------------------------------------------------------------
+# Swing settings
+# ------------------------------------------------------------------------------
+SETTING_PAIRS = [(4e-12, 0.7), (2.2e-12, 1.4)]
+
+
+@pytest.mark.parametrize("gain, zero", [(1.09, 3.1e-12), (1.24, 1.9e-12)])
+def test_setting_recovers_gain_and_zero(gain, zero):
+    reference = 4.4 * lanefit.response(FREQUENCY, zeros=[2.5e-12], pairs=SETTING_PAIRS)
+    measured = 4.4 * gain * lanefit.response(FREQUENCY, zeros=[zero], pairs=SETTING_PAIRS)
+    found, fitted, error = lanefit.fit_setting(FREQUENCY, measured, reference, 2.5e-12, SETTING_PAIRS, limit=60e9)
+    assert found == pytest.approx(gain, rel=1e-6)
+    assert fitted == pytest.approx(zero, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_setting_below_reference_gives_gain_below_one():
+    reference = lanefit.response(FREQUENCY, zeros=[2.5e-12], pairs=SETTING_PAIRS)
+    found, _, _ = lanefit.fit_setting(FREQUENCY, 0.8 * reference, reference, 2.5e-12, SETTING_PAIRS)
+    assert found == pytest.approx(0.8)
+
+
+def test_setting_refuses_bad_input():
+    reference = lanefit.response(FREQUENCY, zeros=[2.5e-12], pairs=SETTING_PAIRS)
+    measured = 1.2 * lanefit.response(FREQUENCY, zeros=[3e-12], pairs=SETTING_PAIRS)
+    noise = np.random.default_rng(11).normal(size=(2, FREQUENCY.size))
+    garbled = [-measured, measured[::-1], np.conj(measured) * 1j, measured * (1 + 0.5 * (noise[0] + 1j * noise[1])),
+               measured[:-1], 1.2 * lanefit.response(FREQUENCY, zeros=[3e-12], pairs=[(12e-12, 0.7), (2.2e-12, 1.4)])]
+    for value in garbled:
+        with pytest.raises(lanefit.FitError):
+            lanefit.fit_setting(FREQUENCY, value, reference, 2.5e-12, SETTING_PAIRS, limit=60e9)
+    broken = measured.copy()
+    broken[10] = np.nan
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_setting(FREQUENCY, broken, reference, 2.5e-12, SETTING_PAIRS)
+    with pytest.raises(lanefit.FitError):
+        lanefit.fit_setting(FREQUENCY, measured, reference, 2.5e-12, [])
+
+
+def test_gain_step_in_both_orders():
+    low = 4.4 * lanefit.response(FREQUENCY, zeros=[2.5e-12], pairs=SETTING_PAIRS)
+    high = 2 * low
+    assert lanefit.gain_step_db(high, low) == pytest.approx(6.0206, abs=1e-4)
+    assert lanefit.gain_step_db(low, high) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(lanefit.FitError):
+        lanefit.gain_step_db(np.zeros(FREQUENCY.size), low)
+    with pytest.raises(lanefit.FitError):
+        lanefit.gain_step_db(high[:-1], low)

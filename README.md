@@ -22,7 +22,8 @@ The lane is drawn below as its signal flows.
         50R to filtered VCC
  INP/INN --+-- EF Q7,Q8 -- pre-driver Q9,Q10 --+-- EF Q11,Q12 ----- GM --> Q1,Q2 --> Q3,Q4 --> OUTP/OUTN
                     (cascodes Q13,Q14, RE_P    |                   (RE)        (doubler)  (50R and coil to VCC,
-                     with C_P, R_P)            |
+                     with C_P, R_P,            |
+                     SW1,SW0 emitter shunts)   |
                                                +-- attenuator ---- BD --> Q5,Q6 ---^ bases  100 fF)
                                                |                         tail = DAC
                                                +-- correction pair <-- integrator <-- 2 MHz filter <-- OUTP/OUTN (offset loop)
@@ -31,7 +32,7 @@ The lane is drawn below as its signal flows.
 
 | Cell | File | Contents |
 |---|---|---|
-| ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, level shift, attenuator, their sinks, and the offset loop (sense filter, error amplifier, integrator, correction pair) |
+| ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, the swing setting's switched emitter shunts, level shift, attenuator, their sinks, and the offset loop (sense filter, error amplifier, integrator, correction pair) |
 | ketld_core | cells/ketld_core.spice, layout/ketld_core.py | Q1 to Q6, RE, the 50 ohm loads, R_B, drawn in common centroid |
 | ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helpers with the pin's pull-down, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
 | ketld_coil | cells/ketld_coil.spice | lumped shunt-peaking coil, 170 pH at Q 10, between VCC and a load's supply end |
@@ -47,6 +48,7 @@ The ports of the top cell are listed below.
 | OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.63 V to 1.85 V outer swing at full input over the corners (CI run of commit bbf79dc) |
 | IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.7 V; with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
+| SW1, SW0 | input | static swing setting 0 to 3, 0 V or VCC, SW1 is the MSB, an open pin reads 0; chosen by the search of the datasheet's section 7.4 |
 | VCC | supply | 3.0 V with the DSP's ripple |
 | VEE | ground | 0 V |
 
