@@ -37,6 +37,17 @@ def run_folder(corner_folder, bench):
     return folders[0]
 
 
+def conclude(summary, failures, misses):
+    """Prints a record's summary with its failed runs and misses; exits 1 on any."""
+    print(summary)
+    for line in failures:
+        print(f"FAILED {line}")
+    for line in misses:
+        print(f"MISSED {line}")
+    if failures or misses:
+        sys.exit(1)
+
+
 # ------------------------------------------------------------------------------
 # Power-up
 # ------------------------------------------------------------------------------

@@ -68,7 +68,7 @@ def measure(folder, top, baud, setting):
     return swing.outer_swing(plot["time"].real, output, pattern.OUTER, baud)
 
 
-def pattern(run, top, baud, setting):
+def run_pam4(run, top, baud, setting):
     """PAM4 figures by code at one setting."""
     run.mkdir(parents=True, exist_ok=True)
     (run / "pam4.sp").write_text(PAM4.format(setting=setting, top=top, root=ROOT))
@@ -106,7 +106,7 @@ def main():
     target = swing.aim(FLOOR, RATIO, DRIFT)
     chosen, cleared, swings = swing.search(lambda setting: measure(folder, top, baud, setting), target)
     report(chosen, cleared, swings, target)
-    show(pattern(folder / "pam4", top, baud, chosen), swings[chosen])
+    show(run_pam4(folder / "pam4", top, baud, chosen), swings[chosen])
 
 
 if __name__ == "__main__":

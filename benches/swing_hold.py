@@ -47,7 +47,7 @@ def measure(folder, top, baud, setting):
 
 def pattern(run, top, baud, temp, setting):
     """PAM4 figures by code at one setting, the run checked for temp."""
-    results = swing_bench.pattern(run, top, baud, setting)
+    results = swing_bench.run_pam4(run, top, baud, setting)
     check_temperature(run / "pam4.log", temp)
     return results
 

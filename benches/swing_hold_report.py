@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from ketld.revision import revision  # noqa: E402
 from pam4_post import CODES  # noqa: E402
-from record import printed, run_folder  # noqa: E402
-from tolerance_report import CLOSING, Unread, command  # noqa: E402
+from record import conclude, printed, run_folder  # noqa: E402
+from tolerance_report import CLOSING, Unread, command, logged  # noqa: E402
 
 RESULTS = ROOT / "doc" / "results"
 
@@ -124,12 +124,7 @@ def made_by(line):
 
 def read_run(folder, run):
     """(temperature, printed figures, whether every setting ran) of one run; Unread if it failed."""
-    base = pathlib.Path(folder) / run
-    log, status_file = base.with_suffix(".log"), base.with_suffix(".status")
-    if not log.exists() or not status_file.exists():
-        raise Unread("not run: no log or exit status")
-    lines = log.read_text().splitlines()
-    status = int(status_file.read_text().strip() or "-1")
+    lines, status = logged(folder, run)
     settings, made = made_by(lines[0] if lines else "")
 
     # the run's own bench, corner and temperature
@@ -147,7 +142,7 @@ def read_run(folder, run):
         raise Unread(f"signoff sim exit {status}, ended with: {last}")
 
     # the temperature that the header gave the run
-    found = run_folder(base, BENCH)
+    found = run_folder(pathlib.Path(folder) / run, BENCH)
     header = [line.split() for line in (found / "header.spice").read_text().splitlines()]
     temp = [float(words[1]) for words in header if len(words) == 2 and words[0] == ".temp"]
     if len(temp) != 1 or (temps and temp[0] != float(temps[0])):
@@ -218,13 +213,7 @@ def main():
     write("swing_hold.csv", HOLD_HEADER, HOLD_NOTE, hold, commit)
     write("swing_setting.csv", SETTING_HEADER, SETTING_NOTE, sweep, commit)
 
-    print(f"{len(runs)} runs, {len(failures)} failed; {len(hold)} held lines, {len(misses)} missed")
-    for line in failures:
-        print(f"FAILED {line}")
-    for line in misses:
-        print(f"MISSED {line}")
-    if failures or misses:
-        sys.exit(1)
+    conclude(f"{len(runs)} runs, {len(failures)} failed; {len(hold)} held lines, {len(misses)} missed", failures, misses)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,10 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from ketld.revision import revision  # noqa: E402
+from record import conclude  # noqa: E402
 
 RESULTS = ROOT / "doc" / "results"
 
@@ -155,14 +157,18 @@ def verdict(line):
 # Runs
 # ------------------------------------------------------------------------------
 
-def read_run(folder, run):
-    """(command, figures by label, verdicts) of one run; Unread if it failed or cannot be read."""
+def logged(folder, run):
+    """(log lines, exit status) of one logged run; Unread if either is missing."""
     base = pathlib.Path(folder) / run
     log, status_file = base.with_suffix(".log"), base.with_suffix(".status")
     if not log.exists() or not status_file.exists():
         raise Unread("not run: no log or exit status")
-    lines = log.read_text().splitlines()
-    status = int(status_file.read_text().strip() or "-1")
+    return log.read_text().splitlines(), int(status_file.read_text().strip() or "-1")
+
+
+def read_run(folder, run):
+    """(command, figures by label, verdicts) of one run; Unread if it failed or cannot be read."""
+    lines, status = logged(folder, run)
     made = command(lines[0] if lines else "")
 
     # the run's own bench and corner
@@ -254,13 +260,7 @@ def main():
         writer.writerows(table)
 
     verdicts = [row for row in table if row[3] == "row"]
-    print(f"{len(runs)} runs, {len(failures)} failed; {len(verdicts)} row verdicts, {len(misses)} missed")
-    for line in failures:
-        print(f"FAILED {line}")
-    for line in misses:
-        print(f"MISSED {line}")
-    if failures or misses:
-        sys.exit(1)
+    conclude(f"{len(runs)} runs, {len(failures)} failed; {len(verdicts)} row verdicts, {len(misses)} missed", failures, misses)
 
 
 if __name__ == "__main__":

@@ -738,3 +738,19 @@ ss_hot. Written as the derivative of the product, as the other terms are,
 the same parameters ran in 0.07 s and gave the same output to 5e-15 V
 (model bench, working tree). The model keeps the factor inside ddt and says
 so beside it.
+
+48 New instances moved the mismatch draws onto a weak reference
+================================================================
+
+After the swing setting was added, the sink headroom with mismatch at
+ss_cold read 0.183 V in sample 8 (seed 8) and 0.207 V in sample 19, under
+the row's 0.2 V, where the seeds had given 0.246 V at worst before (CI run
+of commit 1e3eaeb). The nominal figure did not move (0.276 V). Every
+instance draws its mismatch in netlist order, so the twelve new instances
+in ketld_pre gave every later device another draw, and with the same deck
+less those twelve sample 8 reads 0.268 V again. In sample 8 the reference
+device XQR draws a VBE 12.9 mV high, NB and NBT stand 13.5 mV high, and
+every sink carries 19 % more current, so the pre-driver's drop takes
+0.12 V from the tail node. The fault is the one reference device's spread,
+the cause of rlm_mismatch as well (section 42). It is not fixed in this
+revision and stands in signoff/pending.
