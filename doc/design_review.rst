@@ -343,8 +343,8 @@ listed below in the same form.
        with temperature is not recovered, because both ends of the gain
        spread are at 85 C (design failures, sections 43, 44 and 46).
      - the crossed swing and rlm_lane rows at the chosen setting (swing
-       bench) and the bw_setting row, from the CI run named in the
-       README; pending rows ``ketld_crossed:spec:rlm_lane`` and
+       bench) and the bw_setting and model_setting rows, CI run of commit
+       79841ba; pending rows ``ketld_crossed:spec:rlm_lane`` and
        ``gain_recovery``
    * - A2
      - A search on small-signal gain stops on a setting that gives 1.468 V
@@ -352,9 +352,9 @@ listed below in the same form.
      - serious
      - The search measures the outer swing on a 28 GBd outer-level pattern
        at full input and code 31, and aims at 1.5 V over its least ratio
-       to the pam4 bench's swing (0.99) and the drift in 20 K (2 %). The
-       pam4 swing at the chosen setting lies within about 1 % above the
-       search's reading at code 31.
+       to the pam4 bench's swing (0.99) and the drift in 20 K (2 %). At
+       code 31 the pam4 swing at the chosen setting lies 0.5 % to 6.1 %
+       above the search's reading (CI run of commit 79841ba).
      - tests/test_swing.py and the swing bench of the crossed
        configuration, which prints the ratio (pam4_ratio) at every corner
    * - A3
@@ -446,3 +446,14 @@ operating point and its first two symbols. The 20-sample pam4 record showed
 that the offset was not what took the sampled RLM down: with the offset at
 4.2 mV of sigma the level RLM still falls below 0.95, and the loss follows
 the bias block's mismatch (design failures, section 42).
+
+The sixth revision adds the swing setting. Pins SW1 and SW0 switch two
+shunts, each a split rppd with a capacitor beside it and an hv nmos in the
+middle, across the pre-driver's emitters, and the peaking capacitor shrinks
+to 7 um for the open switches' junctions (design failures, section 45). A
+search on a 28 GBd outer-level pattern chooses the setting, and the crossed
+configuration's swing and RLM rows read the bench that runs it, with the
+hot low-gain crossing as a corner of its own. The swing then holds 1.5 V at
+every crossed corner, while the level RLM at that hot corner stays at 0.948
+(sections 43, 44 and 46), and the gain's fall with temperature is carried
+by the search's margin rather than recovered.

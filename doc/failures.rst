@@ -697,8 +697,8 @@ bench, working tree). The two ends of the lane's gain spread are both at
 between them, and rsil's wider corner widens it. The loads stay rppd. A
 tail current 6 % higher at that corner, as a PTAT share would give, moved
 the top setting's static swing by 0.5 % and its static RLM by less than
-0.001 in either the pre-driver or the transconductor (ac-style static
-bench, working tree), so no PTAT share was added either. The drift is
+0.001 in either the pre-driver or the transconductor (a static run of the
+four levels, working tree), so no PTAT share was added either. The drift is
 carried instead by the search's margin and its repetition every 20 K
 (datasheet, section 7.4), and stands in signoff/pending.
 
@@ -719,8 +719,7 @@ With steps of about 8 % at DC (8.5 %, 7.4 % and 6.7 % at ss_hot) and a
 capacitor beside each shunt resistor, the steps on the 28 GBd outer pattern
 at res_bcs_hbt_wcs and 85 C are 6.3 %, 5.5 % and 4.7 %, and the top
 setting reads 1.560 V to 1.612 V at a level RLM of 0.948 (swing bench of
-the crossed configuration, working tree before the commit that adds the
-setting). Over the three attempts the RLM at that corner falls by
+the crossed configuration, CI run of commit 79841ba). Over the three attempts the RLM at that corner falls by
 about 0.1 for each volt of swing above 1.3 V, so 1.5 V and 0.955 cannot
 both hold there. A static run at the top setting puts 62 % of the level
 compression in the core and 38 % in the pre-driver. The search therefore
