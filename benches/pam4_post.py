@@ -42,12 +42,17 @@ FORMATS = {"latency_ps": ".3f", "swing_v": ".5f", "level_rlm": ".5f", "offset_mv
            "overshoot_pct": ".3f"}
 
 
+def show(code, found):
+    """Prints one code's figures under its code line."""
+    print(f"code = {code}")
+    for name, value in found.items():
+        print(f"{name} = {value:{FORMATS[name]}}")
+
+
 def main():
     baud = float(os.environ["SIGNOFF_BAUD"])
     for code in CODES:
-        print(f"code = {code}")
-        for name, value in figures(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"pam4_{code}", baud).items():
-            print(f"{name} = {value:{FORMATS[name]}}")
+        show(code, figures(pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"pam4_{code}", baud))
 
 
 if __name__ == "__main__":

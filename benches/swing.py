@@ -79,9 +79,7 @@ def run_pam4(run, top, baud, setting):
 def show(results, outer=None):
     """Prints the figures by code, with the ratio to the search's outer swing."""
     for code, figures in results.items():
-        print(f"code = {code}")
-        for name, value in figures.items():
-            print(f"{name} = {value:{pam4_post.FORMATS[name]}}")
+        pam4_post.show(code, figures)
         if outer is not None:
             print(f"pam4_ratio = {figures['swing_v'] / outer:.4f}")
     sys.stdout.flush()
