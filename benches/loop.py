@@ -64,6 +64,11 @@ def opened(text):
 
 def margin(frequency, loop):
     """Unity-gain frequency and phase margin of a loop gain falling through 1."""
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 2:
+        raise ValueError("frequency and loop gain must be 1-D arrays of the same length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise ValueError("the loop gain holds a NaN or infinite value")
     magnitude = np.abs(loop)
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or magnitude[0] < 1 or above[-1] == magnitude.size - 1:
@@ -72,10 +77,13 @@ def margin(frequency, loop):
     low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
     fraction = low / (low - high)
     unity = 10 ** (np.log10(frequency[index]) + fraction * np.log10(frequency[index + 1] / frequency[index]))
-    # unwrapped from the low end, where a negative feedback loop starts
-    # between 0 and -90 degrees
+    # Unwrapped from the low end, whose phase is taken as a lag of 0 to 360
+    # degrees. A negative feedback loop starts between 0 and -90 degrees, and
+    # a positive one beyond -180, so that it reads a negative margin.
     phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * np.ceil(phase[0] / 360.0)
     return unity, 180.0 + phase[index] + fraction * (phase[index + 1] - phase[index])
+
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
