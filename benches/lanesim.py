@@ -15,8 +15,11 @@ import numpy as np  # noqa: E402
 
 from ketld import rawfile, tone  # noqa: E402
 
+# Two windows of two periods each after 2 ns. The tone has settled by then:
+# the trim bench's THD at tt and ss_hot moves by 0.0002 % and its HD3 by
+# 0.004 dB against windows of four periods (commit 00b0f9e).
 SETTLE_PERIODS = 2
-WINDOW_PERIODS = 4
+WINDOW_PERIODS = 2
 
 # Static transfer as a staircase in time. The offset loop cancels a DC sweep,
 # and 200 ps levels are long against the lane and short against self-heating.
@@ -109,9 +112,11 @@ def ngspice(folder, deck, what, timeout=1800):
 
 
 def transistor_top(header, netlist):
-    """Include lines for the transistor lane."""
+    """Include lines for the transistor lane, and its solver."""
+    # KLU takes 8 % to 29 % less time than Sparse 1.3 on the lane's
+    # transients, and the figures agree to round-off.
     return (f".include {pathlib.Path(header).resolve()}\n.include {pathlib.Path(netlist).resolve()}\n"
-            f".include {ROOT}/cells/ketld.spice")
+            f".include {ROOT}/cells/ketld.spice\n.option klu")
 
 
 def model_top(header, osdi, subcircuit):
