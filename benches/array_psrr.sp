@@ -16,6 +16,12 @@ VSIG4  SP_4   SN_4   dc 0
 
 .csparam coil_q={coil_q}
 
+* The first Newton pass of the operating point fails on the four lanes at
+* every locked corner, and gmin stepping finds the point. The pass is
+* skipped, which takes a third off the run, and the figures agree within
+* 2e-6 dB.
+.option noopiter
+
 .control
 alterparam ketld_coil q=$&coil_q
 reset
