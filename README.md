@@ -253,7 +253,9 @@ not met yet stands in `signoff/pending`, which CI prints.
 
 CI (`.ci/run`) installs the packages, runs the tests, compiles the model,
 checks that the committed patterns and the core's device table match their
-generators and then runs `signoff run` on every configuration.
+generators and then runs `signoff run` on every configuration. Its last
+line gives the run's wall time and the user time of every process that it
+ran, in core-minutes, whether the run passed or failed.
 
 ## 4 Layout of the project
 
