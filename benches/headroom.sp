@@ -32,6 +32,8 @@ save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.e1) v(xdut.x
 + v(xdut.xbias.et4) v(xdut.xbias.et5) v(xdut.xbias.et6) v(xdut.xbias.et7)
 + v(xdut.xbias.et8) v(xdut.xbias.et9) v(xdut.xbias.et10) v(xdut.xbias.et11)
 + v(xdut.xbias.et12) v(xdut.xbias.et13) v(xdut.xbias.et14) v(xdut.xbias.et15)
++ v(xdut.xbias.crc) v(xdut.xbias.er0) v(xdut.xbias.er1) v(xdut.xbias.er2) v(xdut.xbias.er3)
++ v(xdut.xbias.er4) v(xdut.xbias.er5) v(xdut.xbias.er6) v(xdut.xbias.er7)
 
 foreach trim 0 31
   alterparam code=$trim
@@ -44,7 +46,7 @@ foreach trim 0 31
   op
 
   * sinks, then the hv cascodes' VDS above VDSAT
-  let sink = vector(41)
+  let sink = vector(49)
   let slot = 0
   foreach emitter es7a es7b
     let sink[slot] = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -86,9 +88,13 @@ foreach trim 0 31
     let sink[slot] = v(xdut.tail) - v(xdut.xbias.et$unit)
     let slot = slot + 1
   end
+  foreach unit 0 1 2 3 4 5 6 7
+    let sink[slot] = v(xdut.xbias.crc) - v(xdut.xbias.er$unit)
+    let slot = slot + 1
+  end
   let sink_vce_op_v = vecmin(sink)
 
-  let margin = vector(13)
+  let margin = vector(15)
   let margin[0]  = @n.xdut.xpre.xmc7.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc7.nsg13_hv_nmos[vdss]
   let margin[1]  = @n.xdut.xpre.xmc8.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc8.nsg13_hv_nmos[vdss]
   let margin[2]  = @n.xdut.xpre.xmc9.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc9.nsg13_hv_nmos[vdss]
@@ -102,6 +108,8 @@ foreach trim 0 31
   let margin[10] = @n.xdut.xbias.xmc4.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmc4.nsg13_hv_nmos[vdss]
   let margin[11] = @n.xdut.xpre.xmcb.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmcb.nsg13_hv_nmos[vdss]
   let margin[12] = @n.xdut.xpre.xmct.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmct.nsg13_hv_nmos[vdss]
+  let margin[13] = @n.xdut.xbias.xmio.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmio.nsg13_hv_nmos[vdss]
+  let margin[14] = @n.xdut.xbias.xmpo.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo.nsg13_hv_pmos[vdss]
   let cascode_margin_v = vecmin(margin)
   print sink_vce_op_v cascode_margin_v
 
@@ -125,7 +133,7 @@ foreach trim 0 31
   let q3_vce_min_v = min(q3_low, q4_low)
 
   * every sink through the pattern and the ripple trough
-  let low = vector(41)
+  let low = vector(49)
   let slot = 0
   foreach emitter es7a es7b
     let trace = v(xdut.xpre.e7s) - v(xdut.xpre.$emitter)
@@ -187,6 +195,12 @@ foreach trim 0 31
   end
   foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let trace = v(xdut.tail) - v(xdut.xbias.et$unit)
+    meas tran drop min trace from=$&tfrom to=$&tstop
+    let low[slot] = drop
+    let slot = slot + 1
+  end
+  foreach unit 0 1 2 3 4 5 6 7
+    let trace = v(xdut.xbias.crc) - v(xdut.xbias.er$unit)
     meas tran drop min trace from=$&tfrom to=$&tstop
     let low[slot] = drop
     let slot = slot + 1

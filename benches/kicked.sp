@@ -23,6 +23,7 @@ IKGN   0      xdut.gmn        PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==4)} {tkic
 IKNB   0      xdut.nb         PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==5)} {tkick+20p} 0)
 IKNBT  0      xdut.xbias.nbt  PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==6)} {tkick+20p} 0)
 IKREF  0      iref            PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==7)} {tkick+20p} 0)
+IKCR   0      xdut.xbias.cr   PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==8)} {tkick+20p} 0)
 
 .csparam tkick={tkick}
 .csparam tstop={tkick+8n}
@@ -31,10 +32,10 @@ IKREF  0      iref            PWL(0 0 {tkick} 0 {tkick+10p} {2m*(kick==7)} {tkic
 
 .control
 save v(xdut.xpre.e7) v(xdut.xpre.e8) v(xdut.gmp) v(xdut.gmn) v(xdut.nb)
-+ v(xdut.xbias.nbt) v(iref)
++ v(xdut.xbias.nbt) v(iref) v(xdut.xbias.cr)
 
-set nodes  = ( xdut.xpre.e7 xdut.xpre.e8 xdut.gmp xdut.gmn xdut.nb xdut.xbias.nbt iref )
-set labels = ( e7 e8 gmp gmn nb nbt iref )
+set nodes  = ( xdut.xpre.e7 xdut.xpre.e8 xdut.gmp xdut.gmn xdut.nb xdut.xbias.nbt iref xdut.xbias.cr )
+set labels = ( e7 e8 gmp gmn nb nbt iref cr )
 let index = 0
 foreach node $nodes
   let index = index + 1

@@ -15,7 +15,7 @@ from ketld.revision import revision  # noqa: E402
 
 RESULTS = ROOT / "doc" / "results"
 
-KICKED_NODES = ("e7", "e8", "gmp", "gmn", "nb", "nbt", "iref")
+KICKED_NODES = ("e7", "e8", "gmp", "gmn", "nb", "nbt", "iref", "cr")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

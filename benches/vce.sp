@@ -31,8 +31,10 @@ save v(outp) v(outn) v(vcc) v(xdut.b3p) v(xdut.b3n)
 + v(xdut.xpre.fp) v(xdut.xpre.fn) v(xdut.xpre.da) v(xdut.xpre.oa) v(xdut.xpre.ea) v(xdut.xpre.eb)
 + v(xdut.xpre.etc) v(xdut.xpre.ete) v(xdut.xpre.ei) v(xdut.xpre.eit)
 + v(xdut.gmp) v(xdut.gmn)
-+ v(xdut.nb) v(xdut.tail) v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.ch)
-+ v(xdut.xbias.cht) v(xdut.xbias.nbt) v(xdut.xbias.di) v(xdut.xbias.ei)
++ v(xdut.nb) v(xdut.tail) v(xdut.xbias.crc) v(xdut.xbias.ch) v(xdut.xbias.cht) v(xdut.xbias.nbt)
++ v(xdut.xbias.er0) v(xdut.xbias.er1) v(xdut.xbias.er2) v(xdut.xbias.er3)
++ v(xdut.xbias.er4) v(xdut.xbias.er5) v(xdut.xbias.er6) v(xdut.xbias.er7)
++ v(xdut.xbias.di) v(xdut.xbias.ei)
 + v(xdut.xbias.d0) v(xdut.xbias.d1) v(xdut.xbias.d2) v(xdut.xbias.d3) v(xdut.xbias.d4)
 + v(xdut.xbias.es0) v(xdut.xbias.es1) v(xdut.xbias.es2) v(xdut.xbias.es3)
 + v(xdut.xbias.es4a) v(xdut.xbias.es4b)
@@ -111,23 +113,31 @@ foreach trim 0 16 31
   let front[12] = vqlc
   let vce_front_v = vecmax(front)
 
-  * reference and beta helpers
-  let bias = vector(26)
-  let qr = v(xdut.xbias.cr)-v(xdut.xbias.er)
-  meas tran vqr max qr from=$&tfrom to=$&tstop
+  * reference devices
+  let bias = vector(33)
+  let slot = 0
+  foreach unit 0 1 2 3 4 5 6 7
+    let qr = v(xdut.xbias.crc)-v(xdut.xbias.er$unit)
+    meas tran vqr max qr from=$&tfrom to=$&tstop
+    let bias[slot] = vqr
+    let slot = slot + 1
+  end
+
+  * beta helpers, each group on one collector, base and emitter node
   let qh = v(xdut.xbias.ch)-v(xdut.nb)
   meas tran vqh max qh from=$&tfrom to=$&tstop
   let qht = v(xdut.xbias.cht)-v(xdut.xbias.nbt)
   meas tran vqht max qht from=$&tfrom to=$&tstop
-  let bias[0] = vqr
-  let bias[1] = vqh
-  let bias[2] = vqht
+  let bias[slot] = vqh
+  let slot = slot + 1
+  let bias[slot] = vqht
+  let slot = slot + 1
 
   * DAC sources, I_0 and bits 0 to 4
   let qi = v(xdut.xbias.di)-v(xdut.xbias.ei)
   meas tran vqi max qi from=$&tfrom to=$&tstop
-  let bias[3] = vqi
-  let slot = 4
+  let bias[slot] = vqi
+  let slot = slot + 1
   foreach bit 0 1 2 3
     let qs = v(xdut.xbias.d$bit)-v(xdut.xbias.es$bit)
     meas tran vqs max qs from=$&tfrom to=$&tstop

@@ -5,52 +5,104 @@
 .subckt ketld_bias VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N
 
 * ------------------------------------------------------------------------------
+* Pin and current multiplier
+* ------------------------------------------------------------------------------
+* IREF is pushed into the pin, so an nmos diode takes it, and a pmos mirror
+* returns it eight times to the reference. The mirrors' spread is set by
+* their length at a given current, so the units are small and short to
+* keep their poles near 1 ns (a 300 um2 pmos unit at 200 uA put a 5 ns pole
+* in the multiplier and left the step unsettled in 10 ns).
+XMIN   IREF   IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMIO   PG     IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPD   PG     PG     VCC    VCC  sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMPO   CR     PG     VCC    VCC  sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u
+
+* pull-downs that hold the pin and the helpers' base line with IREF absent
+XRIP   IREF   VEE    VEE  rhigh w=0.5u l=110u
+XRCP   CR     VEE    VEE  rhigh w=0.5u l=55u
+
+* ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
 * Every sink in the lane is an npn13G2 at 0.2 mA per Nx with 50 mV across
 * its emitter resistor, so the ratios are set by Nx and by like resistors.
-* XQR itself carries about 181 uA, because the two helpers' base currents
-* and the pin's pull-down leave the pin, so its emitter resistor is 20 %
-* longer than a unit's to set the unit back at 200 uA.
-XQR    CR     NB     ER     VEE  npn13G2 Nx=1
-XRER   ER     VEE    VEE  rppd w=2u l=1.98u
+* The reference is eight separate instances, because the kit draws one area
+* factor for each instance whatever its Nx. It stands at a higher VCE than
+* the sinks, so it runs warmer and with more Early effect, and its emitter
+* resistors are 4 % longer than a unit's to set the unit at 200 uA.
+XQR0   CRC    NB     ER0    VEE  npn13G2 Nx=1
+XQR1   CRC    NB     ER1    VEE  npn13G2 Nx=1
+XQR2   CRC    NB     ER2    VEE  npn13G2 Nx=1
+XQR3   CRC    NB     ER3    VEE  npn13G2 Nx=1
+XQR4   CRC    NB     ER4    VEE  npn13G2 Nx=1
+XQR5   CRC    NB     ER5    VEE  npn13G2 Nx=1
+XQR6   CRC    NB     ER6    VEE  npn13G2 Nx=1
+XQR7   CRC    NB     ER7    VEE  npn13G2 Nx=1
+XRER0  ER0    VEE    VEE  rppd w=2u l=1.71u
+XRER1  ER1    VEE    VEE  rppd w=2u l=1.71u
+XRER2  ER2    VEE    VEE  rppd w=2u l=1.71u
+XRER3  ER3    VEE    VEE  rppd w=2u l=1.71u
+XRER4  ER4    VEE    VEE  rppd w=2u l=1.71u
+XRER5  ER5    VEE    VEE  rppd w=2u l=1.71u
+XRER6  ER6    VEE    VEE  rppd w=2u l=1.71u
+XRER7  ER7    VEE    VEE  rppd w=2u l=1.71u
 
-* 2.2 kohm drops 0.42 V and holds XQR near 1.25 V, where the IREF pin
-* (two VBE) would put it at 1.73 V
-XRCR   IREF   CR     VEE  rppd w=1u l=8.3u
+* 260 ohm drops 0.42 V and holds the reference near 1.25 V, where the
+* helpers' base line (two VBE) would put it at 1.7 V
+XRCR   CR     CRC    VEE  rppd w=2u l=1.75u
 
-* beta helper for the front-end and DAC sinks, about 35 uA of base current
-XQH    CH     IREF   NB     VEE  npn13G2 Nx=1
+* beta helpers for the front-end and DAC sinks, eight at 0.2 mA each
+XQH0   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH1   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH2   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH3   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH4   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH5   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH6   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH7   CH     CR     NB     VEE  npn13G2 Nx=1
 
-* The helper loop has its pole at NB, where the sink bases sit, and an
-* integrator at IREF. Without CI the loop rings up at about 2.4 GHz.
+* The helper loop's dominant pole is at CR, where the reference's eight
+* devices set the transconductance. 16 pF puts the crossover near 150 MHz,
+* which settles a step in the multiplier's own time, 32 pF did not.
 * RNB and RNBT also hold the sinks' bases low when IREF is absent, so BVCES
 * applies.
-XRNB   NB     VEE    VEE  rppd w=1u l=4.35u
-XCI    IREF   VEE    cap_cmim w=52u l=52u
-
-* 150 kohm holds the helpers' bases when IREF is absent. At the pin's 1.7 V
-* it takes about 11 uA from the reference, which XRER allows for.
-XRIP   IREF   VEE    VEE  rhigh w=0.5u l=55u
+XRNB   NB     VEE    VEE  rppd w=2u l=4u
+XCCR   CR     VEE    cap_cmim w=103u l=103u
 
 * The helpers' collectors hang from VCC through an hv nmos whose gate is
 * VCC. It drops a VGS in use, and holds off all but a threshold when IREF
 * is absent, where an HBT alone would stand the whole supply.
-XRCH   VCC    CHR    VEE  rppd w=1u l=1.5u
-XMCH   CH     VCC    CHR    VEE  sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XRCH   VCC    CHR    VEE  rppd w=2u l=1.5u
+XMCH   CH     VCC    CHR    VEE  sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 
-* The tail sink has a base line of its own, from a 3.2 mA follower. Its
-* collector rides the supply ripple with the core, and its base-collector
-* capacitance would otherwise put that ripple on every other sink.
-XQHT   CHT    IREF   NBT    VEE  npn13G2 Nx=4
+* The tail sink has a base line of its own, from sixteen 0.2 mA followers.
+* Its collector rides the supply ripple with the core, and its
+* base-collector capacitance would otherwise put that ripple on every other
+* sink.
+XQHT0  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT1  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT2  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT3  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT4  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT5  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT6  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT7  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT8  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT9  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT10 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT11 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT12 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT13 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT14 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT15 CHT    CR     NBT    VEE  npn13G2 Nx=1
 XRNBT  NBT    VEE    VEE  rppd w=10u l=10.3u
 
-* RNBT runs XQHT at the current density of XQH, so NBT sits at NB and each
-* tail device carries ten DAC units.
+* RNBT runs the tail's followers at the current density of the sinks'
+* helpers, so NBT sits at NB and each tail device carries ten DAC units.
 XRCHT  VCC    CHTR   VEE  rppd w=10u l=3.6u
 XMCHT  CHT    VCC    CHTR   VEE  sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
-* 38 pF holds NBT through the ripple, which the follower alone passes at 38 mV/V.
+* 38 pF holds NBT through the supply ripple, which the followers alone pass.
 XCNBT  NBT    VEE    cap_cmim w=160u l=160u
 
 * ------------------------------------------------------------------------------
