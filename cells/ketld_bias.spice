@@ -15,7 +15,13 @@
 XMIN   IREF   IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMIO   PG     IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMPD   PG     PG     VCC    VCC  sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-XMPO   CR     PG     VCC    VCC  sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u
+XMPO   PM     PG     VCC    VCC  sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u
+
+* With IREF absent the pull-down holds CR at VEE, where the output alone
+* would stand the whole supply. A series pmos with its gate at VEE stops
+* conducting once PM falls to about a threshold, and shares the supply.
+* In use it is a switch of about 0.1 V.
+XMPS   CR     VEE    PM     VCC  sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
 * pull-downs that hold the pin and the helpers' base line with IREF absent
 XRIP   IREF   VEE    VEE  rhigh w=0.5u l=110u
