@@ -94,7 +94,7 @@ foreach trim 0 31
   end
   let sink_vce_op_v = vecmin(sink)
 
-  let margin = vector(15)
+  let margin = vector(30)
   let margin[0]  = @n.xdut.xpre.xmc7.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc7.nsg13_hv_nmos[vdss]
   let margin[1]  = @n.xdut.xpre.xmc8.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc8.nsg13_hv_nmos[vdss]
   let margin[2]  = @n.xdut.xpre.xmc9.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmc9.nsg13_hv_nmos[vdss]
@@ -109,7 +109,11 @@ foreach trim 0 31
   let margin[11] = @n.xdut.xpre.xmcb.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmcb.nsg13_hv_nmos[vdss]
   let margin[12] = @n.xdut.xpre.xmct.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmct.nsg13_hv_nmos[vdss]
   let margin[13] = @n.xdut.xbias.xmio.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmio.nsg13_hv_nmos[vdss]
-  let margin[14] = @n.xdut.xbias.xmpo.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo.nsg13_hv_pmos[vdss]
+  let slot = 14
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let margin[slot] = @n.xdut.xbias.xmpo$unit.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo$unit.nsg13_hv_pmos[vdss]
+    let slot = slot + 1
+  end
   let cascode_margin_v = vecmin(margin)
   print sink_vce_op_v cascode_margin_v
 

@@ -7,20 +7,43 @@
 * ------------------------------------------------------------------------------
 * Pin and current multiplier
 * ------------------------------------------------------------------------------
-* IREF is pushed into the pin, so an nmos diode takes it, and a pmos mirror
-* returns it eight times to the reference. The mirrors' spread is set by
-* their length at a given current, so the units are small and short to
-* keep their poles near 1 ns (a 300 um2 pmos unit at 200 uA put a 5 ns pole
-* in the multiplier and left the step unsettled in 10 ns).
+* IREF is pushed into the pin, so an nmos diode takes it, and the mirrors
+* return it eight times to the reference, 1:2 in the nmos and 1:4 in the
+* pmos. The pmos diode runs at 400 uA and the devices are short, to keep the
+* multiplier's step settled in about 3 ns. Each instance draws its own
+* length error of 3 nm, which is 0.5 % at 0.6 um, so the pmos diode and
+* output are 8 and 16 instances.
 XMIN   IREF   IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XMIO   PG     IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XMPD   PG     PG     VCC    VCC  sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-XMPO   PM     PG     VCC    VCC  sg13_hv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u
+XMIO   PG     IREF   VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMPD0  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD1  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD2  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD3  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD4  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD5  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD6  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD7  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPO0  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO1  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO2  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO3  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO4  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO5  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO6  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO7  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO8  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO9  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO10 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO11 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO12 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO13 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO14 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO15 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * With IREF absent the pull-down holds CR at VEE, where the output alone
 * would stand the whole supply. A series pmos with its gate at VEE stops
 * conducting once PM falls to about a threshold, and shares the supply.
-* In use it is a switch of about 0.1 V.
+* In use it is a switch of about 0.13 V.
 XMPS   CR     VEE    PM     VCC  sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
 * pull-downs that hold the pin and the helpers' base line with IREF absent
@@ -34,8 +57,9 @@ XRCP   CR     VEE    VEE  rhigh w=0.5u l=55u
 * its emitter resistor, so the ratios are set by Nx and by like resistors.
 * The reference is eight separate instances, because the kit draws one area
 * factor for each instance whatever its Nx. It stands at a higher VCE than
-* the sinks, so it runs warmer and with more Early effect, and its emitter
-* resistors are 4 % longer than a unit's to set the unit at 200 uA.
+* the sinks and runs warmer, which with equal resistors left the unit 2 %
+* under the reference's current, so its emitter resistors are 5 % longer
+* than a unit's to set the unit at 200 uA.
 XQR0   CRC    NB     ER0    VEE  npn13G2 Nx=1
 XQR1   CRC    NB     ER1    VEE  npn13G2 Nx=1
 XQR2   CRC    NB     ER2    VEE  npn13G2 Nx=1
@@ -44,17 +68,17 @@ XQR4   CRC    NB     ER4    VEE  npn13G2 Nx=1
 XQR5   CRC    NB     ER5    VEE  npn13G2 Nx=1
 XQR6   CRC    NB     ER6    VEE  npn13G2 Nx=1
 XQR7   CRC    NB     ER7    VEE  npn13G2 Nx=1
-XRER0  ER0    VEE    VEE  rppd w=2u l=1.71u
-XRER1  ER1    VEE    VEE  rppd w=2u l=1.71u
-XRER2  ER2    VEE    VEE  rppd w=2u l=1.71u
-XRER3  ER3    VEE    VEE  rppd w=2u l=1.71u
-XRER4  ER4    VEE    VEE  rppd w=2u l=1.71u
-XRER5  ER5    VEE    VEE  rppd w=2u l=1.71u
-XRER6  ER6    VEE    VEE  rppd w=2u l=1.71u
-XRER7  ER7    VEE    VEE  rppd w=2u l=1.71u
+XRER0  ER0    VEE    VEE  rppd w=2u l=1.74u
+XRER1  ER1    VEE    VEE  rppd w=2u l=1.74u
+XRER2  ER2    VEE    VEE  rppd w=2u l=1.74u
+XRER3  ER3    VEE    VEE  rppd w=2u l=1.74u
+XRER4  ER4    VEE    VEE  rppd w=2u l=1.74u
+XRER5  ER5    VEE    VEE  rppd w=2u l=1.74u
+XRER6  ER6    VEE    VEE  rppd w=2u l=1.74u
+XRER7  ER7    VEE    VEE  rppd w=2u l=1.74u
 
-* 260 ohm drops 0.42 V and holds the reference near 1.25 V, where the
-* helpers' base line (two VBE) would put it at 1.7 V
+* 260 ohm drops 0.42 V, so the reference stands near 1.2 V rather than at
+* the helpers' base line, two VBE up
 XRCR   CR     CRC    VEE  rppd w=2u l=1.75u
 
 * beta helpers for the front-end and DAC sinks, eight at 0.2 mA each
@@ -68,8 +92,9 @@ XQH6   CH     CR     NB     VEE  npn13G2 Nx=1
 XQH7   CH     CR     NB     VEE  npn13G2 Nx=1
 
 * The helper loop's dominant pole is at CR, where the reference's eight
-* devices set the transconductance. 16 pF puts the crossover near 150 MHz,
-* which settles a step in the multiplier's own time, 32 pF did not.
+* devices set the transconductance. 16 pF lets NB settle a step in about
+* the multiplier's own time, where 32 pF left 14 % of it still moving from
+* 5 ns to 9 ns after the step at tt.
 * RNB and RNBT also hold the sinks' bases low when IREF is absent, so BVCES
 * applies.
 XRNB   NB     VEE    VEE  rppd w=2u l=4u
