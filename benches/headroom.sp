@@ -109,11 +109,23 @@ foreach trim 0 31
   let margin[11] = @n.xdut.xpre.xmcb.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmcb.nsg13_hv_nmos[vdss]
   let margin[12] = @n.xdut.xpre.xmct.nsg13_hv_nmos[vds]  - @n.xdut.xpre.xmct.nsg13_hv_nmos[vdss]
   let margin[13] = @n.xdut.xbias.xmio.nsg13_hv_nmos[vds] - @n.xdut.xbias.xmio.nsg13_hv_nmos[vdss]
-  let slot = 14
-  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let margin[slot] = @n.xdut.xbias.xmpo$unit.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo$unit.nsg13_hv_pmos[vdss]
-    let slot = slot + 1
-  end
+  * ngspice reads $unit.nsg13_hv_pmos as one variable name, so the outputs are listed
+  let margin[14] = @n.xdut.xbias.xmpo0.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo0.nsg13_hv_pmos[vdss]
+  let margin[15] = @n.xdut.xbias.xmpo1.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo1.nsg13_hv_pmos[vdss]
+  let margin[16] = @n.xdut.xbias.xmpo2.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo2.nsg13_hv_pmos[vdss]
+  let margin[17] = @n.xdut.xbias.xmpo3.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo3.nsg13_hv_pmos[vdss]
+  let margin[18] = @n.xdut.xbias.xmpo4.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo4.nsg13_hv_pmos[vdss]
+  let margin[19] = @n.xdut.xbias.xmpo5.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo5.nsg13_hv_pmos[vdss]
+  let margin[20] = @n.xdut.xbias.xmpo6.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo6.nsg13_hv_pmos[vdss]
+  let margin[21] = @n.xdut.xbias.xmpo7.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo7.nsg13_hv_pmos[vdss]
+  let margin[22] = @n.xdut.xbias.xmpo8.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo8.nsg13_hv_pmos[vdss]
+  let margin[23] = @n.xdut.xbias.xmpo9.nsg13_hv_pmos[vds]  - @n.xdut.xbias.xmpo9.nsg13_hv_pmos[vdss]
+  let margin[24] = @n.xdut.xbias.xmpo10.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo10.nsg13_hv_pmos[vdss]
+  let margin[25] = @n.xdut.xbias.xmpo11.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo11.nsg13_hv_pmos[vdss]
+  let margin[26] = @n.xdut.xbias.xmpo12.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo12.nsg13_hv_pmos[vdss]
+  let margin[27] = @n.xdut.xbias.xmpo13.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo13.nsg13_hv_pmos[vdss]
+  let margin[28] = @n.xdut.xbias.xmpo14.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo14.nsg13_hv_pmos[vdss]
+  let margin[29] = @n.xdut.xbias.xmpo15.nsg13_hv_pmos[vds] - @n.xdut.xbias.xmpo15.nsg13_hv_pmos[vdss]
   let cascode_margin_v = vecmin(margin)
   print sink_vce_op_v cascode_margin_v
 
