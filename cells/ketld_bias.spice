@@ -5,52 +5,135 @@
 .subckt ketld_bias VCC VEE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NB NCAS NCASF TAIL BDTAIL B3P B3N
 
 * ------------------------------------------------------------------------------
+* Pin and current multiplier
+* ------------------------------------------------------------------------------
+* IREF is pushed into the pin, so an nmos diode takes it, and the mirrors
+* return it eight times to the reference, 1:2 in the nmos and 1:4 in the
+* pmos. The pmos diode runs at 400 uA and the devices are short, to keep the
+* multiplier's step settled in about 3 ns. Each instance draws its own
+* length error of 3 nm, which is 0.5 % at 0.6 um, so the pmos diode and
+* output are 8 and 16 instances.
+XMIN   IREF   IREF   VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMIO   PG     IREF   VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMPD0  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD1  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD2  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD3  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD4  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD5  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD6  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPD7  PG     PG     VCC    VCC  sg13_hv_pmos w=15u l=0.6u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMPO0  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO1  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO2  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO3  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO4  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO5  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO6  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO7  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO8  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO9  PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO10 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO11 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO12 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO13 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO14 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMPO15 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+
+* With IREF absent the pull-down holds CR at VEE, where the output alone
+* would stand the whole supply. A series pmos with its gate at VEE stops
+* conducting once PM falls to about a threshold, and shares the supply.
+* In use it is a switch of about 0.13 V.
+XMPS   CR     VEE    PM     VCC  sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+
+* pull-downs that hold the pin and the helpers' base line with IREF absent
+XRIP   IREF   VEE    VEE  rhigh w=0.5u l=110u
+XRCP   CR     VEE    VEE  rhigh w=0.5u l=55u
+
+* ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
 * Every sink in the lane is an npn13G2 at 0.2 mA per Nx with 50 mV across
 * its emitter resistor, so the ratios are set by Nx and by like resistors.
-* XQR itself carries about 181 uA, because the two helpers' base currents
-* and the pin's pull-down leave the pin, so its emitter resistor is 20 %
-* longer than a unit's to set the unit back at 200 uA.
-XQR    CR     NB     ER     VEE  npn13G2 Nx=1
-XRER   ER     VEE    VEE  rppd w=2u l=1.98u
+* The reference is eight separate instances, because the kit draws one area
+* factor for each instance whatever its Nx. It stands at a higher VCE than
+* the sinks and runs warmer, which with equal resistors left the unit 2 %
+* under the reference's current, so its emitter resistors are 5 % longer
+* than a unit's to set the unit at 200 uA.
+XQR0   CRC    NB     ER0    VEE  npn13G2 Nx=1
+XQR1   CRC    NB     ER1    VEE  npn13G2 Nx=1
+XQR2   CRC    NB     ER2    VEE  npn13G2 Nx=1
+XQR3   CRC    NB     ER3    VEE  npn13G2 Nx=1
+XQR4   CRC    NB     ER4    VEE  npn13G2 Nx=1
+XQR5   CRC    NB     ER5    VEE  npn13G2 Nx=1
+XQR6   CRC    NB     ER6    VEE  npn13G2 Nx=1
+XQR7   CRC    NB     ER7    VEE  npn13G2 Nx=1
+XRER0  ER0    VEE    VEE  rppd w=2u l=1.74u
+XRER1  ER1    VEE    VEE  rppd w=2u l=1.74u
+XRER2  ER2    VEE    VEE  rppd w=2u l=1.74u
+XRER3  ER3    VEE    VEE  rppd w=2u l=1.74u
+XRER4  ER4    VEE    VEE  rppd w=2u l=1.74u
+XRER5  ER5    VEE    VEE  rppd w=2u l=1.74u
+XRER6  ER6    VEE    VEE  rppd w=2u l=1.74u
+XRER7  ER7    VEE    VEE  rppd w=2u l=1.74u
 
-* 2.2 kohm drops 0.42 V and holds XQR near 1.25 V, where the IREF pin
-* (two VBE) would put it at 1.73 V
-XRCR   IREF   CR     VEE  rppd w=1u l=8.3u
+* 260 ohm drops 0.42 V, so the reference stands near 1.2 V rather than at
+* the helpers' base line, two VBE up
+XRCR   CR     CRC    VEE  rppd w=2u l=1.75u
 
-* beta helper for the front-end and DAC sinks, about 35 uA of base current
-XQH    CH     IREF   NB     VEE  npn13G2 Nx=1
+* beta helpers for the front-end and DAC sinks, eight at 0.2 mA each
+XQH0   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH1   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH2   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH3   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH4   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH5   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH6   CH     CR     NB     VEE  npn13G2 Nx=1
+XQH7   CH     CR     NB     VEE  npn13G2 Nx=1
 
-* The helper loop has its pole at NB, where the sink bases sit, and an
-* integrator at IREF. Without CI the loop rings up at about 2.4 GHz.
+* The helper loop's dominant pole is at CR, where the reference's eight
+* devices set the transconductance. 16 pF lets NB settle a step in about
+* the multiplier's own time, where 32 pF left 14 % of it still moving from
+* 5 ns to 9 ns after the step at tt.
 * RNB and RNBT also hold the sinks' bases low when IREF is absent, so BVCES
 * applies.
-XRNB   NB     VEE    VEE  rppd w=1u l=4.35u
-XCI    IREF   VEE    cap_cmim w=52u l=52u
-
-* 150 kohm holds the helpers' bases when IREF is absent. At the pin's 1.7 V
-* it takes about 11 uA from the reference, which XRER allows for.
-XRIP   IREF   VEE    VEE  rhigh w=0.5u l=55u
+XRNB   NB     VEE    VEE  rppd w=2u l=4u
+XCCR   CR     VEE    cap_cmim w=103u l=103u
 
 * The helpers' collectors hang from VCC through an hv nmos whose gate is
 * VCC. It drops a VGS in use, and holds off all but a threshold when IREF
 * is absent, where an HBT alone would stand the whole supply.
-XRCH   VCC    CHR    VEE  rppd w=1u l=1.5u
-XMCH   CH     VCC    CHR    VEE  sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XRCH   VCC    CHR    VEE  rppd w=2u l=1.5u
+XMCH   CH     VCC    CHR    VEE  sg13_hv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 
-* The tail sink has a base line of its own, from a 3.2 mA follower. Its
-* collector rides the supply ripple with the core, and its base-collector
-* capacitance would otherwise put that ripple on every other sink.
-XQHT   CHT    IREF   NBT    VEE  npn13G2 Nx=4
+* The tail sink has a base line of its own, from sixteen 0.2 mA followers.
+* Its collector rides the supply ripple with the core, and its
+* base-collector capacitance would otherwise put that ripple on every other
+* sink.
+XQHT0  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT1  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT2  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT3  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT4  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT5  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT6  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT7  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT8  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT9  CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT10 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT11 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT12 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT13 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT14 CHT    CR     NBT    VEE  npn13G2 Nx=1
+XQHT15 CHT    CR     NBT    VEE  npn13G2 Nx=1
 XRNBT  NBT    VEE    VEE  rppd w=10u l=10.3u
 
-* RNBT runs XQHT at the current density of XQH, so NBT sits at NB and each
-* tail device carries ten DAC units.
+* RNBT runs the tail's followers at the current density of the sinks'
+* helpers, so NBT sits at NB and each tail device carries ten DAC units.
 XRCHT  VCC    CHTR   VEE  rppd w=10u l=3.6u
 XMCHT  CHT    VCC    CHTR   VEE  sg13_hv_nmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
-* 38 pF holds NBT through the ripple, which the follower alone passes at 38 mV/V.
+* 38 pF holds NBT through the supply ripple, which the followers alone pass.
 XCNBT  NBT    VEE    cap_cmim w=160u l=160u
 
 * ------------------------------------------------------------------------------
