@@ -219,12 +219,15 @@ kicked: setup layout
 	-signoff sim signoff/ketld.toml kicked --corner ff_cold --out build/kicked/ff_cold > build/kicked_ff_cold.log 2>&1
 	$(PYTHON) benches/record.py kicked build/kicked/ff_cold
 
-# The pam4 bench at ss_hot with 20 mismatch samples, about 8 minutes on 8
-# cores. A sample whose run fails stays in the table and fails the target.
+# The pam4 bench at ss_hot with 20 mismatch samples, JOBS runs at a time,
+# about 8 minutes on 8 cores. A sample whose run fails stays in the table
+# and fails the target.
+SAMPLES_DIR ?= build/pam4_samples
+
 pam4_samples: setup layout
-	@mkdir -p build; rm -rf build/pam4_samples
-	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 --out build/pam4_samples > build/pam4_samples.log 2>&1
-	$(PYTHON) benches/samples_report.py build/pam4_samples
+	@mkdir -p build; rm -rf $(SAMPLES_DIR)
+	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 -j $(JOBS) --out $(SAMPLES_DIR) > $(SAMPLES_DIR).log 2>&1
+	$(PYTHON) benches/samples_report.py $(SAMPLES_DIR)
 
 # Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
 # runs at a time, about 2 minutes. The longest runs are listed first.
