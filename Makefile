@@ -13,7 +13,7 @@ JOBS         ?= 2
 GDS          := build/gds/ketld_core.gds
 KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked swing_hold pam4_samples tables device_table curves array_curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked swing_hold pam4_samples attribution tables device_table curves array_curves clean
 
 all: test signoff
 
@@ -228,6 +228,18 @@ pam4_samples: setup layout
 	@mkdir -p build; rm -rf $(SAMPLES_DIR)
 	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 -j $(JOBS) --out $(SAMPLES_DIR) > $(SAMPLES_DIR).log 2>&1
 	$(PYTHON) benches/samples_report.py $(SAMPLES_DIR)
+
+# The decks of the last make pam4_samples at the seeds given, rerun with one
+# group's mismatch held at nominal at a time, JOBS runs at a time, about
+# 4 minutes a run. Each seed's copy with nothing held must print exactly
+# its sample's figures, and a failed run fails the target.
+ATTRIBUTION_DIR   ?= build/attribution
+ATTRIBUTION_SEEDS ?= 18 19 3 4 15
+ATTRIBUTION_CODES ?= 16 0 31
+
+attribution: setup
+	$(PYTHON) benches/attribution.py $(SAMPLES_DIR) $(ATTRIBUTION_DIR) --seeds $(ATTRIBUTION_SEEDS) \
+	  --codes $(ATTRIBUTION_CODES) -j $(JOBS)
 
 # Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
 # runs at a time, about 2 minutes. The longest runs are listed first.

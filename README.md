@@ -248,6 +248,7 @@ not met yet stands in `signoff/pending`, which CI prints.
 | `make curves` | the datasheet's AC response at four corners, PAM4 eye and THD against swing, written to doc/results |
 | `make patterns` | rewrites the benches' source patterns from benches/pattern.py and benches/array_pattern.py |
 | `make pam4_samples` | the pam4 bench at ss_hot with 20 mismatch samples, written to doc/results/pam4_samples.csv with each sample's seed |
+| `make attribution` | the sampled pam4 decks of the worst seeds rerun with one group's mismatch held at nominal at a time, written to doc/results/attribution.csv |
 | `make tables` | the datasheet's row tables in doc/tables from the last `make signoff` (RUN names the run) |
 | `make device_table` | the core's device table of the datasheet, from cells/ketld_core.spice |
 
