@@ -1,15 +1,17 @@
 # ==============================================================================
 # attribution.py : sampled RLM loss by group of held mismatch draws
 # ==============================================================================
-"""Usage: python3 benches/attribution.py SAMPLES_RUN OUT --seeds S... [--codes C...] [--groups G...] [-j N]
+"""Usage: python3 benches/attribution.py SAMPLES_RUN OUT --seeds S... [--codes C...] [--groups G...]
+       [--alone G... [--alone-codes C...]] [-j N]
 
 Reruns the sampled pam4 decks of SAMPLES_RUN (make pam4_samples) in OUT with
-one group's mismatch held at nominal at a time, and writes
-doc/results/attribution.csv."""
+one group's mismatch held at nominal at a time, and with each group of
+--alone drawn alone, and writes doc/results/attribution.csv."""
 
 import argparse
 import concurrent.futures
 import csv
+import math
 import os
 import pathlib
 import re
@@ -31,9 +33,10 @@ MODELS  = pathlib.Path("ihp-sg13g2/libs.tech/ngspice/models")
 # ------------------------------------------------------------------------------
 # Groups
 # ------------------------------------------------------------------------------
-# Each pattern is matched in full against cell/instance:card, in lower case.
-# The extracted core renumbers its devices (X0 to X49, dummies included), so
-# its groups go by card. A group that marks no instance fails the run.
+# Each pattern is matched in full against cell/instance:card, or against
+# cell/instance:card followed by the instance's nets, in lower case. The
+# extracted core renumbers its devices (X0 to X49, dummies included), so its
+# groups go by card and nets. A group that matches no instance fails the run.
 GROUPS = {
     "reference":   r"ketld_bias/xqr:npn13g2",
     "helpers":     r"ketld_bias/xq(h|ht):npn13g2",
@@ -42,8 +45,12 @@ GROUPS = {
     "pre_sinks":   r"ketld_pre/xq(s7[ab]|s8[ab]|s9[a-e]|s11[a-c]|s12[a-c]|cb|t|it):npn13g2",
     "pre_signal":  r"ketld_pre/xq(7[ab]|8[ab]|9[a-h]|10[a-h]|11[a-c]|12[a-c]|13[a-d]|14[a-d]|a[ab]|b[ab]):npn13g2",
     "core_hbt":    r"ketld_core/x\d+:npn13g2",
+    "core_q1q2":   r"ketld_core/x\d+:npn13g2 (xp gmp e1|xn gmn e2) vee",
+    "core_q3q4":   r"ketld_core/x\d+:npn13g2 (outp b3p xp|outn b3n xn) vee",
+    "core_q5q6":   r"ketld_core/x\d+:npn13g2 (b3p bdp e5|b3n bdn e6) vee",
     "pre_rppd":    r"ketld_pre/\w+:rppd",
     "core_rppd":   r"ketld_core/\w+:rppd",
+    "core_rsil":   r"ketld_core/\w+:rsil",
     "bias_rppd":   r"ketld_bias/\w+:rppd",
     "hv_mos":      r"\w+/\w+:sg13_hv_[np]mos",
     "bias":        r"ketld_bias/.*",
@@ -109,7 +116,7 @@ def held_models(kit, folder):
 # ------------------------------------------------------------------------------
 
 def instances(text, cards):
-    """cell/instance:card labels of the netlist's instances of the given cards, with their line numbers."""
+    """cell/instance:card labels of the netlist's instances of the given cards, with their nets and line numbers."""
     found, cell = [], None
     for number, line in enumerate(text.split("\n")):
         words = line.split()
@@ -121,16 +128,21 @@ def instances(text, cards):
         elif first == ".ends":
             cell = None
         elif cell and first.startswith("x"):
-            card = [word for word in words[1:] if "=" not in word][-1].lower()
-            if card in cards:
-                found.append((f"{cell}/{first}:{card}", number))
+            pins = [word.lower() for word in words[1:] if "=" not in word]
+            if pins and pins[-1] in cards:
+                found.append((f"{cell}/{first}:{pins[-1]}", " ".join(pins[:-1]), number))
     return found
 
 
-def marked(text, cards, pattern):
-    """The netlist with mm_fixed=1 on every instance that the pattern matches; returns it and their labels."""
+def marked(text, cards, pattern, alone=False):
+    """The netlist with mm_fixed=1 on every instance that the pattern matches, or on every other one when
+    alone; returns it and the marked labels."""
     lines = text.split("\n")
-    chosen = [(label, number) for label, number in instances(text, cards) if re.fullmatch(pattern, label)]
+    found = instances(text, cards)
+    matched = [re.fullmatch(pattern, label) or re.fullmatch(pattern, f"{label} {nets}") for label, nets, _ in found]
+    if not any(matched):
+        raise ValueError(f"the pattern {pattern} matches no instance")
+    chosen = [(label, number) for (label, _, number), match in zip(found, matched) if bool(match) != alone]
     for _, number in chosen:
         lines[number] += " mm_fixed=1"
     return "\n".join(lines), [label for label, _ in chosen]
@@ -142,18 +154,26 @@ def marked(text, cards, pattern):
 # Operating levels that the pam4 deck does not print, read over the same
 # symbols. These measures draw nothing and change no step.
 PROBES = """\
-let probe_b3 = v(vcc) - (v(xdut.b3p) + v(xdut.b3n)) / 2
+let probe_b3_level = v(vcc) - (v(xdut.b3p) + v(xdut.b3n)) / 2
 let probe_pre = v(vcc) - (v(xdut.xpre.pcn) + v(xdut.xpre.pcp)) / 2
 let probe_q1p = v(xdut.xcore.xp) - v(xdut.xcore.e1)
 let probe_q1n = v(xdut.xcore.xn) - v(xdut.xcore.e2)
+let probe_q3p = v(outp) - v(xdut.xcore.xp)
+let probe_q3n = v(outn) - v(xdut.xcore.xn)
+let probe_b3 = v(xdut.b3p) - v(xdut.b3n)
+let probe_gm = v(xdut.gmp) - v(xdut.gmn)
 meas tran probe_nb_v avg v(xdut.nb) from=$&tfrom to=$&tstop
 meas tran probe_nbt_v avg v(xdut.xbias.nbt) from=$&tfrom to=$&tstop
-meas tran probe_b3_drop_v avg probe_b3 from=$&tfrom to=$&tstop
+meas tran probe_b3_drop_v avg probe_b3_level from=$&tfrom to=$&tstop
 meas tran probe_pre_drop_v avg probe_pre from=$&tfrom to=$&tstop
 meas tran probe_q1p_min_v min probe_q1p from=$&tfrom to=$&tstop
-meas tran probe_q1n_min_v min probe_q1n from=$&tfrom to=$&tstop"""
+meas tran probe_q1n_min_v min probe_q1n from=$&tfrom to=$&tstop
+meas tran probe_q3p_min_v min probe_q3p from=$&tfrom to=$&tstop
+meas tran probe_q3n_min_v min probe_q3n from=$&tfrom to=$&tstop
+meas tran probe_b3_diff_v avg probe_b3 from=$&tfrom to=$&tstop
+meas tran probe_gm_diff_v avg probe_gm from=$&tfrom to=$&tstop"""
 PROBE_SAVE = ("save v(xdut.nb) v(xdut.xbias.nbt) v(xdut.b3p) v(xdut.b3n) v(xdut.xpre.pcn) v(xdut.xpre.pcp) "
-              "v(xdut.xcore.xp) v(xdut.xcore.xn)")
+              "v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.gmp) v(xdut.gmn)")
 LOOP  = re.compile(r"(?m)^foreach trim [\d ]+$")
 PRINT = "print power_mw tail_dip_pct"
 
@@ -199,7 +219,7 @@ def deck_figures(log, codes):
             if index < len(codes):
                 figures[index][match.group(1)] = float(match.group(2))
     powers = [value for name, value in printed(log) if name == POWER]
-    if len(powers) != len(codes) or any(count != len(codes) for count in counts.values()) or len(names) < 7:
+    if len(powers) != len(codes) or any(count != len(codes) for count in counts.values()) or len(names) < 11:
         raise ValueError(f"{log}: {len(powers)} powers and measures {sorted(counts.items())} for {len(codes)} codes")
     for figure, power in zip(figures, powers):
         figure[POWER] = power
@@ -280,16 +300,13 @@ def sample_folders(run, seeds):
     return folders, corners.pop()
 
 
-def run_one(sample, folder, pattern, cards, kit, copy, codes, startup):
+def run_one(sample, folder, pattern, alone, cards, kit, copy, codes, startup):
     """One held run in its own folder; returns its marked instances and figures by code."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = (sample / "cells.spice").read_text()
+    labels = []
     if pattern is not None:
-        netlist, labels = marked(netlist, cards, pattern)
-        if not labels:
-            raise ValueError(f"the pattern {pattern} marks no instance")
-    else:
-        labels = []
+        netlist, labels = marked(netlist, cards, pattern, alone)
     deck = (sample / "run.sp").read_text()
     (folder / "cells.spice").write_text(netlist)
     (folder / "run.sp").write_text(held_deck(deck, kit, copy, codes))
@@ -311,18 +328,22 @@ def run_one(sample, folder, pattern, cards, kit, copy, codes, startup):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-HEADER = ["seed", "code", "group", "instances", "swing_v", "level_rlm", "rlm_gain", "offset_mv", "power_mw",
-          "tail_mv", "nb_mv", "nbt_nb_mv", "b3_drop_mv", "pre_drop_mv", "q1_vce_min_v"]
+HEADER = ["seed", "code", "group", "held", "instances", "swing_v", "level_rlm", "rlm_gain", "offset_mv",
+          "power_mw", "tail_mv", "nb_mv", "nbt_nb_mv", "b3_drop_mv", "b3_diff_mv", "pre_drop_mv", "gm_diff_mv",
+          "q1p_vce_min_v", "q1n_vce_min_v", "q3_vce_min_v"]
+HELD   = {False: "group", True: "others"}
 
 
-def row(seed, code, group, count, figures, base):
+def row(seed, code, group, alone, count, figures, base):
     """A table row; rlm_gain is the RLM over the copy with no group held."""
-    return [seed, code, group, count, f"{figures['swing_v']:.5f}", f"{figures['level_rlm']:.5f}",
+    return [seed, code, group, HELD[alone], count, f"{figures['swing_v']:.5f}", f"{figures['level_rlm']:.5f}",
             f"{figures['level_rlm'] - base:+.5f}", f"{figures['offset_mv']:.3f}", f"{figures[POWER]:.3f}",
             f"{1e3 * figures['tail_mean']:.2f}", f"{1e3 * figures['probe_nb_v']:.2f}",
             f"{1e3 * (figures['probe_nbt_v'] - figures['probe_nb_v']):.2f}",
-            f"{1e3 * figures['probe_b3_drop_v']:.2f}", f"{1e3 * figures['probe_pre_drop_v']:.2f}",
-            f"{min(figures['probe_q1p_min_v'], figures['probe_q1n_min_v']):.4f}"]
+            f"{1e3 * figures['probe_b3_drop_v']:.2f}", f"{1e3 * figures['probe_b3_diff_v']:.2f}",
+            f"{1e3 * figures['probe_pre_drop_v']:.2f}", f"{1e3 * figures['probe_gm_diff_v']:.2f}",
+            f"{figures['probe_q1p_min_v']:.4f}", f"{figures['probe_q1n_min_v']:.4f}",
+            f"{min(figures['probe_q3p_min_v'], figures['probe_q3n_min_v']):.4f}"]
 
 
 def largest(gains):
@@ -337,14 +358,19 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", required=True)
     parser.add_argument("--codes", type=int, nargs="+", default=list(pam4_post.CODES))
     parser.add_argument("--groups", nargs="+", default=list(GROUPS))
+    parser.add_argument("--alone", nargs="*", default=[])
+    parser.add_argument("--alone-codes", type=int, nargs="+", default=[31])
     parser.add_argument("-j", type=int, default=1)
     args = parser.parse_args()
-    unknown = sorted(set(args.groups) - set(GROUPS)) + sorted(set(args.codes) - set(pam4_post.CODES))
+    unknown = (sorted(set(args.groups + args.alone) - set(GROUPS))
+               + sorted(set(args.codes) - set(pam4_post.CODES)) + sorted(set(args.alone_codes) - set(args.codes)))
     if unknown:
         raise SystemExit(f"unknown groups or codes: {unknown}")
 
     # held cards and the sample decks
     out = pathlib.Path(args.out).resolve()
+    if out.exists():
+        shutil.rmtree(out)
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / MODELS
     copy = out / "models"
     cards = held_models(kit, copy)
@@ -354,48 +380,52 @@ def main():
     if not (startup / ".spiceinit").is_file():
         raise FileNotFoundError(f"{startup}: the sampled run left no .spiceinit")
 
-    # every seed's copy with no group held, then each group
-    jobs = [(seed, group) for seed in args.seeds for group in [NONE] + args.groups]
+    # every seed's copy with no group held, then each group held, then each
+    # group drawn alone with every other instance held
+    jobs = [(seed, group, False) for seed in args.seeds for group in [NONE] + args.groups]
+    jobs += [(seed, group, True) for seed in args.seeds for group in args.alone]
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
-        futures = {pool.submit(run_one, samples[seed], out / f"seed_{seed}" / group,
-                               None if group == NONE else GROUPS[group], cards, kit, copy, args.codes,
-                               startup): (seed, group) for seed, group in jobs}
+        futures = {pool.submit(run_one, samples[seed], out / f"seed_{seed}" / (group + "_alone" * alone),
+                               GROUPS.get(group), alone, cards, kit, copy,
+                               args.alone_codes if alone else args.codes, startup): (seed, group, alone)
+                   for seed, group, alone in jobs}
         for future in concurrent.futures.as_completed(futures):
-            seed, group = futures[future]
+            seed, group, alone = futures[future]
             try:
-                results[seed, group] = future.result()
-                print(f"done seed {seed} {group}", flush=True)
+                results[seed, group, alone] = future.result()
+                print(f"done seed {seed} {group} {HELD[alone]} held", flush=True)
             except Exception as error:  # every failure is a failed row of the table
-                failed.append(f"seed {seed} {group}: {error}")
-                print(f"FAILED seed {seed} {group}: {error}", flush=True)
+                failed.append(f"seed {seed} {group} {HELD[alone]} held: {error}")
+                print(f"FAILED seed {seed} {group} {HELD[alone]} held: {error}", flush=True)
 
     # the copy with no group held against the kit's own sample
     for seed in args.seeds:
-        if (seed, NONE) in results:
-            for line in differences(sample_lines(samples[seed]), results[seed, NONE][1]):
+        if (seed, NONE, False) in results:
+            for line in differences(sample_lines(samples[seed]), results[seed, NONE, False][1]):
                 failed.append(f"seed {seed}: the copy with no group held differs from the sample at {line}")
 
     table = []
-    for seed, group in jobs:
-        if (seed, group) not in results:
-            table.append([seed, "", group, "", "run failed"] + [""] * (len(HEADER) - 5))
+    for seed, group, alone in jobs:
+        if (seed, group, alone) not in results:
+            table.append([seed, "", group, HELD[alone], "", "run failed"] + [""] * (len(HEADER) - 6))
             continue
-        labels, figures = results[seed, group]
-        for code in args.codes:
-            base = results[seed, NONE][1][code]["level_rlm"] if (seed, NONE) in results else float("nan")
-            table.append(row(seed, code, group, len(labels), figures[code], base))
+        labels, figures = results[seed, group, alone]
+        for code in figures:
+            base = results[seed, NONE, False][1][code]["level_rlm"] if (seed, NONE, False) in results else math.nan
+            table.append(row(seed, code, group, alone, len(labels), figures[code], base))
 
     with open(RESULTS / "attribution.csv", "w", newline="") as handle:
         handle.write(f"# Generated by benches/attribution.py from `make attribution` at commit {revision(ROOT)} "
                      f"on the decks of `make pam4_samples` at commit {decks}; pam4 bench at {corner}, transistors, "
                      f"core extracted.\n"
-                     f"# Seed N is sample N of pam4_samples.csv. Each group's instances keep their "
-                     f"draws and are held at the draw's nominal; group none holds nothing and reproduces the "
-                     f"sample's printed figures exactly, which every run checks. rlm_gain is level_rlm less "
-                     f"group none's. tail_mv is the mean drop across the two RE, nb_mv the mean of NB, b3_drop_mv "
-                     f"and pre_drop_mv the mean of B3 and of the pre-driver's collectors below VCC, q1_vce_min_v "
-                     f"the lowest VCE of Q1 and Q2.\n")
+                     f"# Seed N is sample N of pam4_samples.csv. Held instances keep their draws and take the "
+                     f"draw's nominal; held is the group or the others (the group drawn alone). Group none holds "
+                     f"nothing and reproduces the sample's printed figures exactly, which every run checks. "
+                     f"rlm_gain is level_rlm less group none's. tail_mv is the mean drop across the two RE, nb_mv "
+                     f"the mean of NB, b3_drop_mv and pre_drop_mv the mean of B3 and of the pre-driver's "
+                     f"collectors below VCC, b3_diff_mv and gm_diff_mv the mean of B3P less B3N and of GMP less "
+                     f"GMN, q1p, q1n and q3 the lowest VCE of Q1, Q2 and both of Q3 and Q4.\n")
         writer = csv.writer(handle)
         writer.writerow(HEADER)
         writer.writerows(table)
@@ -403,13 +433,13 @@ def main():
     # summary, the largest gains of each seed and code
     for seed in args.seeds:
         for code in args.codes:
-            if (seed, NONE) not in results:
+            if (seed, NONE, False) not in results:
                 continue
-            base = results[seed, NONE][1][code]["level_rlm"]
-            gains = {group: results[seed, group][1][code]["level_rlm"] - base
-                     for group in args.groups if (seed, group) in results}
+            base = results[seed, NONE, False][1][code]["level_rlm"]
+            gains = {group: results[seed, group, False][1][code]["level_rlm"] - base
+                     for group in args.groups if (seed, group, False) in results}
             shown = ", ".join(f"{group} {gains[group]:+.4f}" for group in largest(gains)[:5])
-            print(f"seed {seed} code {code}: level_rlm {base:.5f}; {shown}")
+            print(f"seed {seed} code {code}: level_rlm {base:.5f}; held {shown}")
     for line in failed:
         print(f"FAILED {line}")
     if failed:

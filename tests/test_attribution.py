@@ -76,12 +76,24 @@ def test_marking_by_cell_instance_and_card():
     assert "c=40f mm_fixed=1" not in text
 
 
+def test_marking_by_nets_and_alone():
+    core = (".subckt ketld_core VCC VEE\nX24 VEE VEE VEE VEE npn13g2 nx=1\nX30 OUTP B3P xp VEE npn13g2 nx=8\n"
+            "X36 xp GMP e1 VEE npn13g2 nx=5\nX40 B3P BDP e5 VEE npn13g2 nx=1\n.ends ketld_core\n")
+    assert attribution.marked(core, CARDS, attribution.GROUPS["core_q1q2"])[1] == ["ketld_core/x36:npn13g2"]
+    assert attribution.marked(core, CARDS, attribution.GROUPS["core_q3q4"])[1] == ["ketld_core/x30:npn13g2"]
+    text, labels = attribution.marked(core, CARDS, attribution.GROUPS["core_q5q6"], alone=True)
+    assert labels == ["ketld_core/x24:npn13g2", "ketld_core/x30:npn13g2", "ketld_core/x36:npn13g2"]
+    assert "BDP e5 VEE npn13g2 nx=1\n" in text
+    with pytest.raises(ValueError):
+        attribution.marked(core, CARDS, attribution.GROUPS["reference"])
+
+
 def test_groups_cover_every_hbt_of_the_schematic_blocks():
     # each HBT of ketld_pre and ketld_bias falls in exactly one group
     parts = {"ketld_pre": ("pre_sinks", "pre_signal"), "ketld_bias": ("reference", "helpers", "tail", "dac_sources")}
     for cell, groups in parts.items():
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        hbts = [label for label, _ in attribution.instances(text, {"npn13g2"})]
+        hbts = [label for label, _, _ in attribution.instances(text, {"npn13g2"})]
         chosen = [label for group in groups for label in hbts if re.fullmatch(attribution.GROUPS[group], label)]
         assert sorted(chosen) == sorted(hbts), f"{cell}: {sorted(set(hbts) - set(chosen))} in no group"
     bias = (ROOT / "cells" / "ketld_bias.spice").read_text()
@@ -182,7 +194,8 @@ def deck_log(codes, power_lines=None):
     lines = []
     for index, _ in enumerate(codes):
         lines.append(f"tail_mean           =  3.3{index}e-01 from=  1.0e-09 to=  7.8e-09")
-        for name in ("nb_v", "nbt_v", "b3_drop_v", "pre_drop_v", "q1p_min_v", "q1n_min_v"):
+        for name in ("nb_v", "nbt_v", "b3_drop_v", "pre_drop_v", "q1p_min_v", "q1n_min_v", "q3p_min_v",
+                     "q3n_min_v", "b3_diff_v", "gm_diff_v"):
             lines.append(f"probe_{name}  =  0.{index + 4}e+00 from=  1.0e-09 to=  8.0e-09")
         if power_lines is None or index < power_lines:
             lines += [f"power_mw = 1.70{index}e+02", "tail_dip_pct = 0.37"]
@@ -276,9 +289,14 @@ def test_sample_folders_by_seed(tmp_path):
 def test_row_gain_and_order():
     figures = {"swing_v": 1.65, "level_rlm": 0.955, "offset_mv": 2.0, "power_mw": 180.0, "tail_mean": 0.3312,
                "probe_nb_v": 0.8, "probe_nbt_v": 0.806, "probe_b3_drop_v": 0.45, "probe_pre_drop_v": 0.44,
-               "probe_q1p_min_v": 0.31, "probe_q1n_min_v": 0.29}
-    line = attribution.row(16, 31, "tail", 16, figures, 0.950)
-    assert line[6] == "+0.00500" and line[10] == "800.00" and line[11] == "6.00" and line[14] == "0.2900"
-    assert attribution.row(16, 31, "tail", 16, dict(figures, level_rlm=0.945), 0.950)[6] == "-0.00500"
+               "probe_q1p_min_v": 0.31, "probe_q1n_min_v": 0.29, "probe_q3p_min_v": 0.41, "probe_q3n_min_v": 0.43,
+               "probe_b3_diff_v": -0.002, "probe_gm_diff_v": 0.003}
+    line = dict(zip(attribution.HEADER, attribution.row(16, 31, "tail", False, 16, figures, 0.950)))
+    assert line["rlm_gain"] == "+0.00500" and line["held"] == "group" and line["nb_mv"] == "800.00"
+    assert line["nbt_nb_mv"] == "6.00" and line["b3_diff_mv"] == "-2.00" and line["gm_diff_mv"] == "3.00"
+    assert (line["q1p_vce_min_v"], line["q1n_vce_min_v"], line["q3_vce_min_v"]) == ("0.3100", "0.2900", "0.4100")
+    line = dict(zip(attribution.HEADER, attribution.row(16, 31, "tail", True, 16, dict(figures, level_rlm=0.945),
+                                                        0.950)))
+    assert line["rlm_gain"] == "-0.00500" and line["held"] == "others"
     assert attribution.largest({"tail": 0.002, "reference": 0.004}) == ["reference", "tail"]
     assert attribution.largest({"reference": 0.004, "tail": 0.002}) == ["reference", "tail"]
