@@ -314,10 +314,10 @@ bench that CI runs, in the CI run named above, unless another run is named.
      - 0.9596 worst (-14.3 mV, code 31), residual output offset -2.0 mV to +0.5 mV
      - pam4_offset at ss_hot (row rlm_offset)
    * - Level RLM with mismatch, codes 0, 16 and 31
-     - mean 0.959, sigma 0.0082, worst 0.932 (sample 16, code 31), 8 of 60
-       values under 0.95, output offset sigma 4.2 mV
+     - mean 0.960, sigma 0.0073, worst 0.925 (sample 18, code 31), 4 of 60
+       values under 0.95, output offset sigma 4.5 mV
      - pam4, 20 samples at ss_hot, seeds 1 to 20 (``make pam4_samples`` at
-       commit bbf79dc, doc/results/pam4_samples.csv, failures listed)
+       commit 00b0f9e, doc/results/pam4_samples.csv, failures listed)
    * - Supply current with IREF absent (power-down)
      - 0.47 mA at ff_cold, 0.37 mA at ss_hot, 3.15 V
      - power_up (row power_down_current)
@@ -326,8 +326,8 @@ The input S11 is worst at 14 GHz at every corner but ff_cold, where the
 terminations' low resistance sets it at 100 MHz. The noise is the
 small-signal estimate of ngspice's .noise about the operating point, since
 the devices are silent in a transient. The offset loop holds the output's
-mid-point over mismatch but not the level RLM, which falls with the bias
-block's mismatch (section 10).
+mid-point over mismatch but not the level RLM, which falls as mismatch
+takes Q1's room at full swing (section 10).
 
 IREF is specified at 200 uA plus or minus 5 %, and every row above holds
 over that range (the IREF corners of section 5.2). IREF at plus and minus
@@ -885,11 +885,13 @@ The items below are unmet and stand in ``signoff/pending``.
        of swing above 1.3 V, and most of the compression is in the core's
        transconductor. The swing there is met.
    * - level RLM with mismatch (no row yet)
-     - 0.932 at ss_hot, sample 16 (seed 16), code 31; 8 of 60 values under
-       0.95 (``make pam4_samples`` at commit bbf79dc)
-     - the loss follows the mismatch of ketld_bias, not the output offset,
-       which the loop holds to 4.2 mV of sigma (design failures, section
-       42)
+     - 0.925 at ss_hot, sample 18 (seed 18), code 31; 4 of 60 values under
+       0.95 (``make pam4_samples`` at commit 00b0f9e)
+     - the loss follows the lowest VCE of Q1 at full swing, which the
+       base-drive pair Q5 and Q6, the level of B3 set by ketld_bias and the
+       transconductor's pair take together, while no group drawn alone
+       costs more than 0.009 (``make attribution``,
+       doc/results/attribution.csv)
    * - sink headroom with mismatch (row sink_headroom_mismatch)
      - 0.183 V at ss_cold, sample 8 (seed 8), against 0.2 V
      - the setting's new instances moved every later mismatch draw, and

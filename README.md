@@ -185,14 +185,19 @@ run takes less than a hundredth of the transistors' CPU time (a ratio of
 187 to 301). The model leaves out the offset loop, which acts below
 0.31 MHz.
 
-The recorded runs at commit bbf79dc are the sampled pam4 run (`make
-pam4_samples`, doc/results/pam4_samples.csv), IREF at plus and minus 10 %
-(`make iref`) and the overdrive run (`make overdrive`), made before the
-swing setting. With 20 mismatch samples at ss_hot the level RLM averages
-0.959 with a sigma of 0.0082 and falls to 0.932 at worst (sample 16, code
-31), 8 of 60 values under 0.95, while the output offset's sigma is 4.2 mV:
-the loss follows the bias block's mismatch, not the offset (design
-failures, section 42). At 180 uA every row holds (swing 1.557 V at
+The recorded runs at commit bbf79dc are IREF at plus and minus 10 % (`make
+iref`) and the overdrive run (`make overdrive`), made before the swing
+setting. The sampled pam4 run (`make pam4_samples`,
+doc/results/pam4_samples.csv) is at commit 00b0f9e. With 20 mismatch
+samples at ss_hot the level RLM averages 0.960 with a sigma of 0.0073 and
+falls to 0.925 at worst (sample 18, code 31), 4 of 60 values under 0.95,
+while the output offset's sigma is 4.5 mV. `make attribution`
+(doc/results/attribution.csv) reruns the five worst samples with one
+group's mismatch held at nominal at a time. At code 31 their RLM follows
+the lowest VCE of Q1 at full swing, 0.2770 V with every draw held and
+0.2205 V in sample 18. The base-drive pair Q5 and Q6, the level of B3 that
+ketld_bias sets and the transconductor's own pair each take part of that
+room, and no group drawn alone costs more than 0.009 of RLM. At 180 uA every row holds (swing 1.557 V at
 ss_hot), and at 220 uA every row holds except the sampled sink headroom at
 ss_cold (0.151 V). At 800 mVppd and 3.15 V no HBT passes 1.46 V. `make
 swing_hold` (doc/results/swing_hold.csv and swing_setting.csv) is at commit
@@ -207,7 +212,7 @@ These items are unmet or not built yet, and stand in `signoff/pending`:
 |---|---|---|
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
 | ketld_crossed:spec:rlm_lane | 0.948 at res_bcs_hbt_wcs_hot, setting 3, with 1.560 V of swing | three recorded attempts (design failures, sections 43, 44 and 46); at that corner the RLM falls by about 0.1 for each volt of swing above 1.3 V, and most of the compression is in the core's transconductor |
-| rlm_mismatch | 0.932 at ss_hot, sample 16, code 31 (8 of 60 values under 0.95) | the level RLM with mismatch follows the bias block's mismatch, not the offset; no row holds it yet (design failures, section 42) |
+| rlm_mismatch | 0.925 at ss_hot, sample 18, code 31 (4 of 60 values under 0.95) | the level RLM with mismatch follows Q1's lowest VCE at full swing, which the base-drive pair, the bias block and the transconductor's pair take together (make attribution); no row holds it yet |
 | ketld:spec:sink_headroom_mismatch | 0.183 V at ss_cold, sample 8 | the new instances moved the mismatch draws, and seed 8 draws the one reference device's VBE 12.9 mV high (design failures, section 48) |
 | ci_time | 28.2 min (79841ba) on 8 cores; 30.7 and 31.9 min on earlier commits | under the 30-minute aim in the last run, over it in two earlier ones, with the drawn pre-driver and bias still to come |
 | gain_recovery | 6.6 % of gain lost from 0 C to 85 C at the low-gain crossing | both ends of the gain spread are at 85 C, so a gain that rises with temperature lifts the high-gain crossing (design failures, section 44); the search's margin carries the drift |
