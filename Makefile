@@ -13,7 +13,7 @@ JOBS         ?= 2
 GDS          := build/gds/ketld_core.gds
 KLAYOUT      := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked swing_hold pam4_samples tables device_table curves array_curves clean
+.PHONY: all setup test patterns layout model plot signoff trim_record sweep iref overdrive coil_q doubler power_up kicked swing_hold pam4_samples attribution tables device_table curves array_curves clean
 
 all: test signoff
 
@@ -219,12 +219,29 @@ kicked: setup layout
 	-signoff sim signoff/ketld.toml kicked --corner ff_cold --out build/kicked/ff_cold > build/kicked_ff_cold.log 2>&1
 	$(PYTHON) benches/record.py kicked build/kicked/ff_cold
 
-# The pam4 bench at ss_hot with 20 mismatch samples, about 8 minutes on 8
-# cores. A sample whose run fails stays in the table and fails the target.
+# The pam4 bench at ss_hot with 20 mismatch samples, JOBS runs at a time,
+# about 8 minutes on 8 cores. A sample whose run fails stays in the table
+# and fails the target.
+SAMPLES_DIR ?= build/pam4_samples
+
 pam4_samples: setup layout
-	@mkdir -p build; rm -rf build/pam4_samples
-	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 --out build/pam4_samples > build/pam4_samples.log 2>&1
-	$(PYTHON) benches/samples_report.py build/pam4_samples
+	@mkdir -p build; rm -rf $(SAMPLES_DIR)
+	-signoff sim signoff/ketld.toml pam4 --corner ss_hot --samples 20 -j $(JOBS) --out $(SAMPLES_DIR) > $(SAMPLES_DIR).log 2>&1
+	$(PYTHON) benches/samples_report.py $(SAMPLES_DIR)
+
+# The decks of the last make pam4_samples at the seeds given, rerun with one
+# group's mismatch held at nominal at a time, and with each group of
+# ATTRIBUTION_ALONE drawn alone at code 31, JOBS runs at a time, about
+# 4 minutes a run of three codes. Each seed's copy with nothing held must
+# print exactly its sample's figures, and a failed run fails the target.
+ATTRIBUTION_DIR   ?= build/attribution
+ATTRIBUTION_SEEDS ?= 18 19 3 4 15
+ATTRIBUTION_CODES ?= 16 0 31
+ATTRIBUTION_ALONE ?= core_q1q2 core_q3q4 core_q5q6 reference helpers dac_sources pre_sinks pre_signal bias
+
+attribution: setup
+	$(PYTHON) benches/attribution.py $(SAMPLES_DIR) $(ATTRIBUTION_DIR) --seeds $(ATTRIBUTION_SEEDS) \
+	  --codes $(ATTRIBUTION_CODES) --alone $(ATTRIBUTION_ALONE) -j $(JOBS)
 
 # Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
 # runs at a time, about 2 minutes. The longest runs are listed first.
