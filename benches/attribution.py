@@ -38,8 +38,9 @@ MODELS  = pathlib.Path("ihp-sg13g2/libs.tech/ngspice/models")
 # extracted core renumbers its devices (X0 to X49, dummies included), so its
 # groups go by card and nets. A group that matches no instance fails the run.
 GROUPS = {
-    "reference":   r"ketld_bias/xqr:npn13g2",
-    "helpers":     r"ketld_bias/xq(h|ht):npn13g2",
+    "reference":   r"ketld_bias/xqr\d*:npn13g2",
+    "multiplier":  r"ketld_bias/xm(in|io|pd\d+|po\d+|ps):sg13_hv_[np]mos",
+    "helpers":     r"ketld_bias/xq(h|ht)\d*:npn13g2",
     "tail":        r"ketld_bias/xqt\d+:npn13g2",
     "dac_sources": r"ketld_bias/xq(i0|s[0-3]|s4[ab]):npn13g2",
     "pre_sinks":   r"ketld_pre/xq(s7[ab]|s8[ab]|s9[a-e]|s11[a-c]|s12[a-c]|cb|t|it):npn13g2",

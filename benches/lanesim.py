@@ -112,11 +112,9 @@ def ngspice(folder, deck, what, timeout=1800):
 
 
 def transistor_top(header, netlist):
-    """Include lines for the transistor lane, and its solver."""
-    # KLU takes 8 % to 29 % less time than Sparse 1.3 on the lane's
-    # transients, and the figures agree to round-off.
+    """Include lines for the transistor lane."""
     return (f".include {pathlib.Path(header).resolve()}\n.include {pathlib.Path(netlist).resolve()}\n"
-            f".include {ROOT}/cells/ketld.spice\n.option klu")
+            f".include {ROOT}/cells/ketld.spice")
 
 
 def model_top(header, osdi, subcircuit):

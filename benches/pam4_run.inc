@@ -5,9 +5,6 @@
 
 VCC    VCC    0      dc {vdd} sin({vdd} {ripple/2} {fripple})
 
-* KLU takes 8 % to 29 % less time than Sparse 1.3 here, with the same figures
-.option klu
-
 * 1 ns of settling, then 196 symbols
 .csparam tstop={224*tsym}
 .csparam tfrom={28*tsym}

@@ -99,7 +99,9 @@ def test_groups_cover_every_hbt_of_the_schematic_blocks():
     bias = (ROOT / "cells" / "ketld_bias.spice").read_text()
     counts = {group: len(attribution.marked(bias, {"npn13g2"}, attribution.GROUPS[group])[1])
               for group in ("reference", "helpers", "tail", "dac_sources")}
-    assert counts == {"reference": 1, "helpers": 2, "tail": 16, "dac_sources": 7}
+    assert counts == {"reference": 8, "helpers": 24, "tail": 16, "dac_sources": 7}
+    multiplier = attribution.marked(bias, {"sg13_hv_nmos", "sg13_hv_pmos"}, attribution.GROUPS["multiplier"])[1]
+    assert len(multiplier) == 27
 
 
 # ------------------------------------------------------------------------------
