@@ -230,18 +230,21 @@ pam4_samples: setup layout
 	$(PYTHON) benches/samples_report.py $(SAMPLES_DIR)
 
 # The decks of the last make pam4_samples at the seeds given, rerun with one
-# group's mismatch held at nominal at a time, and with each group of
-# ATTRIBUTION_ALONE drawn alone at code 31, JOBS runs at a time, about
-# 4 minutes a run of three codes. Each seed's copy with nothing held must
+# group of ATTRIBUTION_GROUPS held at nominal at a time, and with each group
+# of ATTRIBUTION_ALONE drawn alone at code 31, JOBS runs at a time, about
+# 2 minutes a run and code. The defaults are the samples under 0.95 of the
+# present record at its worst code. Each seed's copy with nothing held must
 # print exactly its sample's figures, and a failed run fails the target.
-ATTRIBUTION_DIR   ?= build/attribution
-ATTRIBUTION_SEEDS ?= 18 19 3 4 15
-ATTRIBUTION_CODES ?= 16 0 31
-ATTRIBUTION_ALONE ?= core_q1q2 core_q3q4 core_q5q6 reference helpers dac_sources pre_sinks pre_signal bias
+ATTRIBUTION_DIR    ?= build/attribution
+ATTRIBUTION_SEEDS  ?= 17 18
+ATTRIBUTION_CODES  ?= 31
+ATTRIBUTION_ALONE  ?=
+ATTRIBUTION_GROUPS ?= reference multiplier helpers tail dac_sources pre_sinks pre_signal \
+                      core_q1q2 core_q3q4 core_q5q6 bias all
 
 attribution: setup
 	$(PYTHON) benches/attribution.py $(SAMPLES_DIR) $(ATTRIBUTION_DIR) --seeds $(ATTRIBUTION_SEEDS) \
-	  --codes $(ATTRIBUTION_CODES) --alone $(ATTRIBUTION_ALONE) -j $(JOBS)
+	  --codes $(ATTRIBUTION_CODES) --alone $(ATTRIBUTION_ALONE) --groups $(ATTRIBUTION_GROUPS) -j $(JOBS)
 
 # Datasheet curves (AC at four corners, PAM4 eye, THD against swing), JOBS
 # runs at a time, about 2 minutes. The longest runs are listed first.
