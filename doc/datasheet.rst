@@ -58,7 +58,7 @@ The signal flows from left to right in the diagram below.
                                                         +-- attenuator -- BD --> Q5,Q6 ------^ bases
                                                         |                        tail = DAC
                                                         +-- correction pair <-- integrator <-- 2 MHz filter <-- OUTP/OUTN (offset loop)
-   IREF, TRIM4..TRIM0 --> npn mirror with beta helper, 5-bit DAC --> every sink, the DAC and its complement
+   IREF, TRIM4..TRIM0 --> pin diode, x8 multiplier, eight-device npn reference with beta helpers, 5-bit DAC --> every sink, the DAC and its complement
 
 The lane is built from three blocks and its two coils, listed below.
 
@@ -77,7 +77,9 @@ The lane is built from three blocks and its two coils, listed below.
      - Q1 to Q6, RE, the 50 ohm loads and R_B, drawn in common centroid
      - extracted layout (capacitance)
    * - ketld_bias
-     - IREF mirror with beta helpers and the pin's pull-down, replica gate
+     - nmos diode at the IREF pin and a pmos multiplier into an
+       eight-device npn reference, beta helper groups of eight and sixteen,
+       pull-downs at the pin and the helpers' base line, replica gate
        lines for the hv cascodes, tail sink, 5-bit DAC with cascoded
        steering
      - schematic
@@ -111,7 +113,7 @@ The pins of the lane are listed below.
        each side, common mode VCC - 0.81 V
    * - IREF
      - input
-     - 200 uA plus or minus 5 % into the pin, which sits at about 1.7 V.
+     - 200 uA plus or minus 5 % into the pin, which sits at about 1.1 V.
        With IREF absent every current is off (power-down).
    * - TRIM4 to TRIM0
      - input
@@ -608,10 +610,11 @@ set any setting, and the RLM falls as the swing grows.
      - 0.958
    * - 3
      - 2.095
-     - 0.952 A measurement that fails stops the search. The same
-search (ketld/swing.py) runs on the transistors in the swing bench of the
-crossed configuration, which then runs the PRBS13Q pattern at the chosen
-setting.
+     - 0.952
+
+A measurement that fails stops the search. The same search
+(ketld/swing.py) runs on the transistors in the swing bench of the crossed
+configuration, which then runs the PRBS13Q pattern at the chosen setting.
 
 8 Behavioural model
 ===================

@@ -384,6 +384,48 @@ listed below in the same form.
        residual between quiet and running aggressors.
      - rows victim_rlm and victim_rlm_change; tests/test_array.py holds the
        shifts
+   * - F1
+     - The headroom bench's full-swing transient runs with no input,
+       because the amplitude kept in a .csparam comes back as zero after
+       the reset for the operating point, so q1_vce_min, q3_vce_min and
+       sink_trough report the lane at rest.
+     - serious
+     - Not fixed in this revision. With the swing applied Q1 reads 0.282 V
+       at ss_hot and code 31, under the 0.4 V of its row.
+     - pending row ``headroom_at_rest``
+   * - F2
+     - One reference device and two single helpers set every current, so
+       the tail spreads by 8.1 % to 8.5 % and the sink headroom with
+       mismatch reads 0.183 V at ss_cold.
+     - serious
+     - Eight reference devices behind an nmos pin diode and a pmos
+       multiplier, and helper groups of eight and sixteen at the sinks'
+       density (design failures, section 50). The tail's spread is
+       TAIL_SPREAD over 20 samples at tt. The sampled RLM at ss_hot is
+       0.9455 at worst, two of 60 values under 0.95, and follows Q1's room
+       at full swing (sections 49 and 58).
+     - rows tail_spread and sink_headroom_mismatch, RUN;
+       ``make pam4_samples`` and ``make attribution`` at commit adb4a78;
+       pending row ``rlm_mismatch``
+   * - F3
+     - A pmos multiplier at the pin cannot take a current pushed into it,
+       and with the pin's pull-down it conducts with IREF absent.
+     - serious
+     - An nmos diode takes the pin's current, the pmos output feeds the
+       reference, pull-downs hold the pin and the helpers' base line, and
+       a series pmos keeps the output inside 3.0 V with IREF absent
+       (sections 51 and 53). The loop's capacitor is 16 pF at CR.
+     - rows bias_step, power_up_open_base, power_up_vce, power_up_mos and
+       power_down_current, RUN
+   * - F6
+     - Sign-off took 34.1 minutes and 212 core-minutes, and a two-core
+       machine would need close to two hours.
+     - moderate
+     - Tone windows of two periods, the array's operating point without its
+       first Newton pass, the output swap aimed at loop_margin and the
+       degeneration short at setting_range, a model row at tt alone
+       (sections 56 and 57).
+     - the wall and user time that ``.ci/run`` prints, RUN_TIME
 
 3 Changes found in design
 =========================
@@ -457,3 +499,11 @@ hot low-gain crossing as a corner of its own. The swing then holds 1.5 V at
 every crossed corner, while the level RLM at that hot corner stays at 0.948
 (sections 43, 44 and 46), and the gain's fall with temperature is carried
 by the search's margin rather than recovered.
+
+The seventh revision averages the bias currents. The reference is eight
+Nx=1 instances at the sinks' density, fed from the IREF pin by an nmos
+diode and a pmos multiplier, and the two helpers are groups of eight and
+sixteen, so no single instance sets a current of the lane. The IREF pin now
+sits at one nmos VGS, about 1.1 V at tt. The faults are aimed at short rows
+and the tone windows are shorter, which brings the sign-off's cost under
+its budget.

@@ -753,3 +753,155 @@ every sink carries 19 % more current, so the pre-driver's drop takes
 0.12 V from the tail node. The fault is the one reference device's spread,
 the cause of rlm_mismatch as well (section 42). It is not fixed in this
 revision and stands in signoff/pending.
+
+49 The sampled RLM follows Q1's room at full swing
+==================================================
+
+``make pam4_samples`` at commit 00b0f9e (pam4 bench, 20 samples at ss_hot,
+seeds 1 to 20) read a level RLM of 0.960 on average with a sigma of 0.0073
+and 0.925 at worst (sample 18, code 31), four values under 0.95 in samples
+18 and 19. ``make attribution`` (commit 12ac9c9 on those decks) reran
+samples 18, 19, 3, 4 and 15 with one group's draws held at nominal at a
+time, in a copy of the kit's mismatch cards where a held instance still
+draws, so every other draw stays in place. Each copy with nothing held
+printed its sample's figures exactly. With every draw held the lane reads
+0.964 at code 31, so sample 18 loses 0.0385 there and sample 19 0.0324.
+
+At code 31 the RLM of those runs follows the lowest VCE of Q1 and Q2 at
+full swing (correlation 0.83), which reads 0.277 V with every draw held. In
+sample 18 the base-drive pair Q5 and Q6 puts B3P 48 mV lower against B3N,
+and that side's Q1 falls to 0.2205 V while the other reads 0.2652 V.
+Holding Q5 and Q6 gives back 0.0298. The DAC sources and the reference
+carry B3 56 mV further below VCC and the tail 11 % higher, and holding
+ketld_bias gives back 0.0269. In sample 19 B3 sits 87 mV further below VCC,
+75 mV of it from the single reference device, whose draw held gives back
+0.0173. The helpers take Q3's room instead (its lowest VCE rises from
+0.34 V to 0.39 V when they are held). Q1 and Q2 act apart from the room,
+through the offset that the loop cancels, and holding them gives back
+0.0160 in sample 19. The 16 tail devices give back at most 0.0012, and the
+output offset is at most 7.5 mV.
+
+No group drawn alone with every other draw held costs more than 0.0088,
+against 0.0385 for the whole draw of sample 18. The groups share one short
+margin, which is why no group of ketld_bias alone moved the RLM in section
+42. The single reference device and the single helpers are fixed in
+section 50. The room for Q1 at full swing is the output stack's, and it is
+not changed in this revision.
+
+50 The averaged reference and tail line
+=======================================
+
+The reference was one Nx=1 instance and the tail's base line came from two
+single helpers outside any loop, so the 32 mA tail spread by 8.1 % to
+8.5 % over 20 samples and NBT - NB by 5.7 mV to 6.0 mV (design review,
+F2), and the sink headroom with mismatch read 0.183 V at ss_cold (section
+48). The reference is now eight Nx=1 instances at 0.2 mA each, fed from the
+pin by an nmos diode, an nmos 1:2 and a pmos 1:4 mirror, and the helpers are
+groups of eight and sixteen Nx=1 instances at the same density. With
+IREF absent, pull-downs hold the pin and the helpers' base line CR at VEE.
+The bias bench now reads the tail as a current. Over 20 samples at tt
+(seeds 1 to 20) the tail's sigma is 1.69 % of its 32.24 mA and NBT - NB
+spreads by 1.37 mV, and 20 samples of other seeds (``--seed 101``) read
+1.91 % and 1.12 mV. The headroom bench at ss_cold and 2.85 V with 20
+samples reads 0.263 V at worst (seed 4), and seed 8 reads 0.275 V
+(working tree of the bias change, commit e95d7e1 for the circuit). The
+reference, the multiplier and the doubled helper current cost 10.7 mW at
+tt (200.6 mW on the pam4 bench, 189.9 mW before).
+
+51 The pin multiplier left the bias step unsettled
+==================================================
+
+The first multiplier was one pmos unit of about 300 um2 at 200 uA with a
+1:8 output. Its gate node put a pole near 5 ns into the reference loop, and
+with 32 pF at CR the bias bench at tt still had 21 % of the NB step moving
+between 5 ns and 9 ns after the step. The pmos diode now runs at 400 uA
+with short devices, and CR carries 16 pF, which leaves 3.6 % moving at tt
+and 8.1 % at ss_hot (12.9 % before the change) with an overshoot of 0.15 %
+at most (bias bench, working tree).
+
+52 One short pmos pair spread the multiplier by 1.5 %
+======================================================
+
+The hv pmos card draws a length error of about 3 nm for each instance, so a
+single short diode and a single short output spread the multiplier by
+1.3 % to 1.5 % (a standalone mirror over 60 seeds), and the tail by 2.96 %
+at tt (seeds 1 to 20). The diode and the output are now 8 and 16 instances
+at 0.6 um, with the nmos side at 1:2, which reads 0.57 % on the standalone
+mirror and 1.69 % on the tail (working tree).
+
+53 The multiplier's output stood the supply with IREF absent
+=============================================================
+
+With IREF absent the pull-down holds CR at VEE while the pmos output's
+gate rises to VCC, so the output took the whole supply, and the power-up
+bench read 3.110 V at ff_cold and 3.115 V at ss_hot on power_up_mos, over
+its 3.0 V. A series pmos with its gate at VEE (XMPS) now stops conducting
+once its source falls to about a threshold, and the output peaks at
+2.11 V. In use it drops about 0.13 V. The worst MOSFET is now the nmos
+mirror's output at 2.848 V (ff_cold) and 2.883 V (ss_hot) with IREF absent
+(power_up at 3.15 V, working tree).
+
+54 Unequal helper densities lifted the tail
+===========================================
+
+In the first cut the sinks' helpers ran at 217 uA each against the tail
+helpers' 199 uA, so NBT stood 2.8 mV above NB and the tail read 33.1 mA.
+XRNB went from 3.65 um to 4 um, which puts both groups near 199 uA, NBT
+0.15 mV above NB and the tail at 32.19 mA at tt (bias bench, working tree).
+
+55 Two bench faults in the new measurements
+===========================================
+
+The headroom bench first read the sixteen pmos outputs' margins in a loop,
+and ngspice took ``$unit.nsg13_hv_pmos`` as one variable name, so every
+row of the bench read "not measured". The outputs are now listed one by
+one. The bias bench divided by the NB step, which a run with no IREF step
+makes zero. It now prints the step in mV and prints the ratios only from
+4 mV up, so a missing step fails the bias_step row instead of printing a
+division by zero.
+
+56 The loop bench passed a loop with positive feedback
+======================================================
+
+With the outputs crossed in the top cell, the offset loop feeds back
+positively, and the loop bench read a phase margin of 274.24 degrees and
+passed, because the phase was unwrapped from its low end wherever that
+lay. The phase is now taken as a lag of 0 to 360 degrees from the low end,
+so the same loop reads -85.76 degrees, and the output swap is caught by
+the loop_margin row with one AC run a corner (loop bench, commit 7668544).
+
+57 KLU lost operating points under mismatch
+===========================================
+
+KLU took 8 % to 29 % less time than Sparse 1.3 on the lane's transients
+at nominal. On the array's supply rejection it took 2348 Newton iterations
+on sample 8 at tt against 299, and on the pam4 bench of the averaged bias
+at ss_hot it lost the operating point of sample 16 (seed 16) at code 0
+after gmin and source stepping, where Sparse 1.3 runs all three codes
+(``make pam4_samples``, working tree). The lane's decks therefore keep
+Sparse 1.3. The savings of the sign-off come from the tone windows, the
+array's operating point and the faults' rows instead. Time steps coarser
+than 1 ps were tried as well and rejected, because a 2 ps step moved the
+pam4 swing by 8 mV and its RLM by 0.0014 at tt.
+
+58 The sampled RLM of the averaged bias follows the base-drive pair
+===================================================================
+
+``make pam4_samples`` on the averaged bias (commit adb4a78, ss_hot, seeds 1
+to 20) reads a level RLM of 0.9627 on average with a sigma of 0.0048, from
+0.9602 and 0.0073 before, and 0.9455 at worst (sample 17, code 31). Two of
+the 60 values lie under 0.95, in samples 17 and 18 at code 31, and four
+under 0.955. ``make attribution`` (commit 842ea42 on those decks, code 31)
+holds one group at a time in those two samples. The base-drive pair Q5 and
+Q6 gives back the most, 0.0156 in sample 17 and 0.0142 in sample 18 out of
+0.0195 and 0.0165 for the whole draw. In sample 17 the pair's draw moves
+B3P against B3N by 53 mV from the 18 mV that the lane reads with every
+draw held, the DAC sources carry B3 37 mV further below VCC and give back
+0.0120, and one side's Q1 reads 0.2239 V at full swing against 0.2715 V
+with every draw held. The reference, its multiplier, the helpers and the
+tail devices now give back 0.003 at most, and holding some of them lowers
+the RLM slightly. The loss is
+the room of Q1 at full swing, which the base-drive pair's offset splits
+between the two sides. Q5 and Q6 are four Nx=1 instances a side in the
+drawn core. The level RLM with mismatch stays in signoff/pending with this
+figure until the output stack gets its room at full swing.

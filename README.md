@@ -27,14 +27,14 @@ The lane is drawn below as its signal flows.
                                                +-- attenuator ---- BD --> Q5,Q6 ---^ bases  100 fF)
                                                |                         tail = DAC
                                                +-- correction pair <-- integrator <-- 2 MHz filter <-- OUTP/OUTN (offset loop)
- IREF, TRIM4..0 --> npn mirror with beta helper, 5-bit DAC --> every sink, DAC and complement current
+ IREF, TRIM4..0 --> pin diode, x8 multiplier, eight-device npn reference with beta helpers, 5-bit DAC --> every sink, DAC and complement current
 ```
 
 | Cell | File | Contents |
 |---|---|---|
 | ketld_pre | cells/ketld_pre.spice | input terminations, followers, cascoded pre-driver with its peaking capacitor and cascode base line, the swing setting's switched emitter shunts, level shift, attenuator, their sinks, and the offset loop (sense filter, error amplifier, integrator, correction pair) |
 | ketld_core | cells/ketld_core.spice, layout/ketld_core.py | Q1 to Q6, RE, the 50 ohm loads, R_B, drawn in common centroid |
-| ketld_bias | cells/ketld_bias.spice | IREF mirror and beta helpers with the pin's pull-down, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
+| ketld_bias | cells/ketld_bias.spice | nmos diode at the IREF pin and a pmos multiplier into an eight-device npn reference, beta helper groups of eight and sixteen, pull-downs at the pin and the helpers' base line, replica gate lines for the hv cascodes, tail sink, 5-bit DAC with cascoded steering, trim pull-downs |
 | ketld_coil | cells/ketld_coil.spice | lumped shunt-peaking coil, 170 pH at Q 10, between VCC and a load's supply end |
 | ketld | cells/ketld.spice | the three blocks, the two coils and their estimated wire loads |
 | ketld_array | cells/ketld_array.spice | four lanes on shared VCC and VEE rails with damped decoupling; benches/array.inc adds the package and the coils' coupling |
@@ -46,7 +46,7 @@ The ports of the top cell are listed below.
 |---|---|---|
 | INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
 | OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.64 V to 1.86 V outer swing at full input over the locked corners with the setting pins open (CI run of commit 79841ba) |
-| IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.7 V; with IREF absent the lane is powered down |
+| IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.1 V (one nmos VGS); with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | SW1, SW0 | input | static swing setting 0 to 3, 0 V or VCC, SW1 is the MSB, an open pin reads 0; chosen by the search of the datasheet's section 7.4 |
 | VCC | supply | 3.0 V with the DSP's ripple |
