@@ -86,6 +86,11 @@ VSIG   SP     SN     pwl(
 {levels}
 + )
 
+* A lane driven far into compression (the pre-driver's emitter resistors
+* drawn short) lost its timestep at the staircase's largest steps. 1 Gohm
+* from every node to ground holds it there.
+.option rshunt=1e9
+
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.b3p) v(xdut.b3n) i(vcc)
 foreach trim {codes}

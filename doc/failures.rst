@@ -905,3 +905,27 @@ the room of Q1 at full swing, which the base-drive pair's offset splits
 between the two sides. Q5 and Q6 are four Nx=1 instances a side in the
 drawn core. The level RLM with mismatch stays in signoff/pending with this
 figure until the output stack gets its room at full swing.
+
+59 The sampled tail row ran the bias bench's whole step
+=======================================================
+
+The tail_spread row first read the tail current from the bias bench, so
+each of its 20 samples ran the 10 ns step transient at 1 ps with the whole
+lane, about 95 s a run and 34 core-minutes of the sign-off (CI run of
+commit 6ca5679, which took 247.6 core-minutes in all). The tail is now read
+by a bench of its own (tail.sp), 2 ns at rest, about 3 s a sample, on the
+same placement of the blocks (blocks.inc). Its 20 samples at tt read a
+sigma of 1.69 % of the mean, the same as the bias bench's to six digits.
+
+60 The degeneration fault stopped the model bench
+=================================================
+
+With the averaged bias, the lane whose pre-driver emitter resistors are
+drawn short lost its timestep at 4.8 ns of the model bench's static
+staircase at code 0, where the EMF steps to -0.6 V, with Sparse 1.3 and
+with KLU alike, so the fault's run crashed and caught nothing (CI run of
+commit 6ca5679). The staircase deck now sets rshunt to 1 Gohm, which holds
+the timestep there. The clean lane's model figures at tt read the same to
+the printed digits but for HD3 of the model, -48.503 dBc against
+-48.502 dBc, and the faulted lane reads a setting step of 1.062 dB, which
+fails the setting_range row (model bench at tt, working tree).

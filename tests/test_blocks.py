@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bias_bench.py : bias bench places the blocks as the top cell
+# test_blocks.py : blocks.inc places the blocks as the top cell
 # ==============================================================================
 
 import re
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ketld.spice"
-BENCH = ROOT / "benches" / "bias.sp"
+BLOCKS = ROOT / "benches" / "blocks.inc"
 
 
 def instances(text, ground):
@@ -31,10 +31,10 @@ def top_placement():
 
 
 def bench_placement():
-    placed = instances(BENCH.read_text(), "0")
+    placed = instances(BLOCKS.read_text(), "0")
     bias = placed["XBIAS"]
     if bias.count("TAILB") != 1:
-        raise ValueError("the bench's bias block has no single TAILB pin")
+        raise ValueError("the bias block of blocks.inc has no single TAILB pin")
     placed["XBIAS"] = tuple("TAIL" if word == "TAILB" else word for word in bias)
     return placed
 
@@ -43,18 +43,17 @@ def bench_placement():
 # Placement
 # ------------------------------------------------------------------------------
 
-def test_bench_places_every_block_and_load_of_the_top_cell():
+def test_blocks_place_every_block_and_load_of_the_top_cell():
     assert bench_placement() == top_placement()
 
 
-def test_bench_reads_the_tail_through_a_zero_volt_source():
-    text = BENCH.read_text()
-    assert re.search(r"^VTAIL\s+TAIL\s+TAILB\s+dc 0\s*$", text, re.MULTILINE)
-    assert "i(vtail)" in text
+def test_the_tail_is_read_through_a_zero_volt_source():
+    assert re.search(r"^VTAIL\s+TAIL\s+TAILB\s+dc 0\s*$", BLOCKS.read_text(), re.MULTILINE)
+    assert "i(vtail)" in (ROOT / "benches" / "tail.sp").read_text()
 
 
 def test_a_bias_block_without_its_own_tail_pin_is_refused(monkeypatch):
-    text = BENCH.read_text().replace("TAILB", "TAIL")
+    text = BLOCKS.read_text().replace("TAILB", "TAIL")
     monkeypatch.setattr(Path, "read_text", lambda self: text)
     with pytest.raises(ValueError):
         bench_placement()
