@@ -391,7 +391,8 @@ listed below in the same form.
        sink_trough report the lane at rest.
      - serious
      - Not fixed in this revision. With the swing applied Q1 reads 0.282 V
-       at ss_hot and code 31, under the 0.4 V of its row.
+       at ss_hot and code 31, under the 0.4 V of its row (the headroom
+       deck of commit 00b0f9e with only its amplitude restored).
      - pending row ``headroom_at_rest``
    * - F2
      - One reference device and two single helpers set every current, so
@@ -400,13 +401,14 @@ listed below in the same form.
      - serious
      - Eight reference devices behind an nmos pin diode and a pmos
        multiplier, and helper groups of eight and sixteen at the sinks'
-       density (design failures, section 50). The tail's spread is
-       TAIL_SPREAD over 20 samples at tt. The sampled RLM at ss_hot is
+       density (design failures, section 50). The tail's sigma is 1.69 %
+       of its mean over 20 samples at tt, and the sink headroom with
+       mismatch reads 0.263 V at worst. The sampled RLM at ss_hot is
        0.9455 at worst, two of 60 values under 0.95, and follows Q1's room
        at full swing (sections 49 and 58).
-     - rows tail_spread and sink_headroom_mismatch, RUN;
-       ``make pam4_samples`` and ``make attribution`` at commit adb4a78;
-       pending row ``rlm_mismatch``
+     - rows tail_spread and sink_headroom_mismatch, CI run of commit
+       dc30ef6; ``make pam4_samples`` at commit adb4a78 and ``make
+       attribution`` on its decks; pending row ``rlm_mismatch``
    * - F3
      - A pmos multiplier at the pin cannot take a current pushed into it,
        and with the pin's pull-down it conducts with IREF absent.
@@ -416,16 +418,19 @@ listed below in the same form.
        a series pmos keeps the output inside 3.0 V with IREF absent
        (sections 51 and 53). The loop's capacitor is 16 pF at CR.
      - rows bias_step, power_up_open_base, power_up_vce, power_up_mos and
-       power_down_current, RUN
+       power_down_current, CI run of commit dc30ef6
    * - F6
      - Sign-off took 34.1 minutes and 212 core-minutes, and a two-core
        machine would need close to two hours.
      - moderate
      - Tone windows of two periods, the array's operating point without its
        first Newton pass, the output swap aimed at loop_margin and the
-       degeneration short at setting_range, a model row at tt alone
-       (sections 56 and 57).
-     - the wall and user time that ``.ci/run`` prints, RUN_TIME
+       degeneration short at setting_range, a model row at tt alone, and
+       the tail's spread read by a short bench (sections 56, 57 and 59).
+     - the wall and user time that ``.ci/run`` prints, 39.0 minutes and
+       215.4 core-minutes in the CI run of commit dc30ef6, over the budget
+       because the averaged bias adds about 23 % to every lane
+       transient; pending row ``ci_time``
 
 3 Changes found in design
 =========================

@@ -45,7 +45,7 @@ The ports of the top cell are listed below.
 | Port | Direction | Level at typical |
 |---|---|---|
 | INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
-| OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.64 V to 1.86 V outer swing at full input over the locked corners with the setting pins open (CI run of commit 79841ba) |
+| OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.65 V to 1.86 V outer swing at full input over the locked corners with the setting pins open (CI run of commit dc30ef6) |
 | IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.1 V (one nmos VGS); with IREF absent the lane is powered down |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | SW1, SW0 | input | static swing setting 0 to 3, 0 V or VCC, SW1 is the MSB, an open pin reads 0; chosen by the search of the datasheet's section 7.4 |
@@ -64,42 +64,44 @@ its typical figure at tt beside the worst, generated from the same run.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
-| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.369 % | 0.453 % | ff_cold |
+| thd, THD of the 1 GHz tone at the trimmed code | at most 2 % | 0.353 % | 0.421 % | ff_cold |
 | trim_local, THD above the best of the code and its four neighbours | at most 1 dB | 0 dB | 0 dB | every corner |
-| bw, differential -3 dB bandwidth | at least 12 GHz | not run | 20.09 GHz | ss_hot |
-| vce, peak VCE of Q1 to Q6 at 3.15 V, highest swing setting | at most 1.5 V | 1.209 V | 1.262 V | ff_cold |
-| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | not run | 40.37 dB | ss_hot, sample 12 |
-| power, supply power | at most 230 mW | 189.9 mW | 189.9 mW | tt |
-| rlm, RLM at 28 GBd PAM4 (model) | at least 0.95 | 0.970 | 0.967 | ff_cold |
-| model_hd3, model against transistors at code 16 | at most 3 dB | 0.00 dB | 0.94 dB | ss_hot |
-| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.737 V | 1.737 V | tt |
-| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.737 V | 1.640 V | ss_hot |
-| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -48.7 dBc | -48.7 dBc | tt |
-| bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.29 % | 0.77 % | ss_hot |
-| rlm_lane (own), level RLM of the transistor lane at codes 0, 16 and 31 | at least 0.955 | 0.971 | 0.964 | ss_hot |
-| model_agreement (own), model RLM less transistor RLM | -0.005 to 0.005 | -0.0028 | -0.0028 | tt |
-| vce_bias (own), peak VCE in ketld_bias at 3.15 V | at most 1.5 V | 1.266 V | 1.335 V | ff_cold |
-| vce_front (own), peak VCE of Q7 to Q14, the cascode line's sink and the offset loop's HBTs at 3.15 V | at most 1.5 V | 1.073 V | 1.163 V | ff_cold |
-| sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.316 V | 0.276 V | ss_cold |
-| sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | not run | 0.183 V, not met | ss_cold, sample 8 |
-| sink_trough (own), lowest sink VCE through the pattern and the ripple | at least 0.17 V | 0.315 V | 0.275 V | ss_cold |
-| cascode_margin (own), smallest VDS above VDSAT of every hv cascode | at least 0.1 V | 0.240 V | 0.189 V | ss_hot |
-| q1_vce_min (own), lowest VCE of Q1 and Q2 at full swing | at least 0.4 V | 0.612 V | 0.552 V | ss_hot |
-| q3_vce_min (own), lowest VCE of Q3 and Q4 at full swing | at least 0.4 V | 0.753 V | 0.697 V | ss_hot |
-| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | not run | 0.830 V | ff_cold |
-| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | not run | 2.620 V | ss_hot |
-| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | not run | 2.770 V | ss_hot |
+| bw, differential -3 dB bandwidth | at least 12 GHz | not run | 20.27 GHz | ss_hot |
+| vce, peak VCE of Q1 to Q6 at 3.15 V, highest swing setting | at most 1.5 V | 1.201 V | 1.255 V | ff_cold |
+| psrr, supply rejection at 1 GHz, 20 mismatch samples | at least 30 dB | not run | 39.30 dB | ss_hot, sample 17 |
+| power, supply power | at most 230 mW | 200.6 mW | 200.6 mW | tt |
+| rlm, RLM at 28 GBd PAM4 (model) | at least 0.95 | 0.971 | 0.967 | ff_cold |
+| model_hd3, model against transistors at code 16 | at most 3 dB | 0.06 dB | 0.97 dB | ss_hot |
+| swing_tt, outer-level swing at 28 GBd | at least 1.5 V | 1.744 V | 1.744 V | tt |
+| swing, outer-level swing at 28 GBd | at least 1.5 V | 1.744 V | 1.653 V | ss_hot |
+| hd3_trimmed (stretch), HD3 after trim | at most -40 dBc | -49.1 dBc | -49.1 dBc | tt |
+| bias_step (own), base-line overshoot on an IREF step | at most 20 % | 0.006 % | 0.15 % | ss_hot |
+| tail_spread (own), sigma over mean of the 32 mA tail, 20 mismatch samples | at most 0.03 | not run | 0.0169 | tt, seeds 1 to 20 |
+| rlm_lane (own), level RLM of the transistor lane at codes 0, 16 and 31 | at least 0.955 | 0.972 | 0.965 | ss_hot |
+| model_agreement (own), model RLM less transistor RLM | -0.005 to 0.005 | -0.0026 | -0.0042 | ff_cold |
+| vce_bias (own), peak VCE in ketld_bias at 3.15 V | at most 1.5 V | 1.208 V | 1.281 V | ff_cold |
+| vce_front (own), peak VCE of Q7 to Q14, the cascode line's sink and the offset loop's HBTs at 3.15 V | at most 1.5 V | 1.073 V | 1.162 V | ff_cold |
+| sink_headroom (own), lowest sink VCE at the operating point, 2.85 V | at least 0.2 V | 0.316 V | 0.274 V | ss_hot |
+| sink_headroom_mismatch (own), the same with 20 mismatch samples | at least 0.2 V | not run | 0.263 V | ss_cold, sample 4 |
+| sink_trough (own), lowest sink VCE through the pattern and the ripple, at rest (pending row headroom_at_rest) | at least 0.17 V | 0.315 V | 0.273 V | ss_hot |
+| cascode_margin (own), smallest VDS above VDSAT of every hv cascode and pmos multiplier output | at least 0.1 V | 0.240 V | 0.187 V | ss_hot |
+| q1_vce_min (own), lowest VCE of Q1 and Q2, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.615 V | 0.548 V | ss_hot |
+| q3_vce_min (own), lowest VCE of Q3 and Q4, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.741 V | 0.702 V | ss_hot |
+| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | not run | 0.843 V | ff_cold |
+| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | not run | 2.626 V | ss_hot |
+| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | not run | 2.883 V | ss_hot |
 | power_down_current (own), supply current with IREF absent | at most 1 mA | not run | 0.4675 mA | ff_cold |
 | offset_sigma (own), output offset's sigma over 20 samples | at most 20 mV | not run | 4.70 mV | ss_hot |
-| rlm_offset (own), level RLM with the source offset by 14.3 mV at the pins | at least 0.95 | not run | 0.960 | ss_hot, -14.3 mV |
-| loop_margin (own), offset loop's phase margin | at least 45 deg | 94.2 deg | 93.6 deg | ss_cold |
-| loop_unity (own), offset loop's unity-gain frequency | at most 1 MHz | 0.247 MHz | 0.311 MHz | ff_cold |
-| group_delay (own), group delay spread, 1 GHz to 14 GHz | at most 5 ps | 1.52 ps | 2.28 ps | ff_cold |
-| bw_setting (own), bandwidth at swing settings 1 to 3 | at least 12 GHz | not run | 17.03 GHz | ss_hot, setting 3 |
-| model_setting (own), model's gain step to setting 3 less the lane's | -0.2 dB to 0.2 dB | 0.007 dB | 0.016 dB | ss_hot |
+| rlm_offset (own), level RLM with the source offset by 14.3 mV at the pins | at least 0.95 | not run | 0.961 | ss_hot, -14.3 mV |
+| loop_margin (own), offset loop's phase margin | at least 45 deg | 94.2 deg | 93.7 deg | ss_cold |
+| loop_unity (own), offset loop's unity-gain frequency | at most 1 MHz | 0.249 MHz | 0.315 MHz | ff_cold |
+| group_delay (own), group delay spread, 1 GHz to 14 GHz | at most 5 ps | 1.52 ps | 2.29 ps | ff_cold |
+| bw_setting (own), bandwidth at swing settings 1 to 3 | at least 12 GHz | not run | 17.17 GHz | ss_hot, setting 3 |
+| model_setting (own), model's gain step to setting 3 less the lane's | -0.2 dB to 0.2 dB | 0.008 dB | 0.019 dB | ss_hot |
+| setting_range (own), model's gain step from setting 0 to setting 3 | at least 1.36 dB | 2.11 dB | 2.11 dB | tt |
 | input_return_loss (own), worst S11 from 100 MHz to 14 GHz | at most -15 dB | -36.0 dB | -25.3 dB | ss_hot |
-| noise_snr (own), level spacing over the output noise, 10 MHz to 40 GHz | at least 23 dB | 46.4 dB | 46.3 dB | ss_hot |
-| compression (own), output swing at 1 dB compression, 1 GHz | at least 1.5 V | 3.01 V | 2.62 V | ss_hot |
+| noise_snr (own), level spacing over the output noise, 10 MHz to 40 GHz | at least 23 dB | 46.3 dB | 46.3 dB | ss_hot |
+| compression (own), output swing at 1 dB compression, 1 GHz | at least 1.5 V | 3.02 V | 2.59 V | ss_hot |
 | core_out_ff (own, ketld_core configuration), output node with its load | at most 220 fF | 165.9 fF | 172.0 fF | ss_hot |
 
 The crossings of passives and HBTs and the ends of the IREF tolerance
@@ -112,19 +114,19 @@ setting at the corner and then the pam4 pattern at the chosen setting.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| swing, outer-level swing at 28 GBd, chosen setting | at least 1.5 V | 1.560 V | res_bcs_hbt_wcs_hot, setting 3 |
-| vce, peak VCE of Q1 to Q6 at 3.15 V, highest setting | at most 1.5 V | 1.259 V | ss_cold_iref210 |
-| vce_front, peak VCE of the front end at 3.15 V | at most 1.5 V | 1.214 V | ff_hot_2v85 |
-| vce_bias, peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.394 V | res_bcs_hbt_wcs |
-| rlm_lane, level RLM at 28 GBd, chosen setting | at least 0.955 | 0.948, not met | res_bcs_hbt_wcs_hot, setting 3 |
-| psrr, 20 mismatch samples | at least 30 dB | 40.52 dB | ss_hot_iref190, sample 12 |
-| sink_headroom, 2.85 V | at least 0.2 V | 0.262 V | ss_cold_iref210 |
-| sink_trough, 2.85 V | at least 0.17 V | 0.246 V | ss_cold_iref210 |
-| cascode_margin, 2.85 V | at least 0.1 V | 0.193 V | ss_hot_iref190 |
-| q1_vce_min, 2.85 V | at least 0.4 V | 0.518 V | res_wcs_hbt_bcs |
-| q3_vce_min, 2.85 V | at least 0.4 V | 0.671 V | res_wcs_hbt_bcs |
+| swing, outer-level swing at 28 GBd, chosen setting | at least 1.5 V | 1.606 V | ff_hot_2v85, setting 0 |
+| vce, peak VCE of Q1 to Q6 at 3.15 V, highest setting | at most 1.5 V | 1.253 V | ss_cold_iref210 |
+| vce_front, peak VCE of the front end at 3.15 V | at most 1.5 V | 1.206 V | ff_hot_2v85 |
+| vce_bias, peak VCE of every HBT in ketld_bias at 3.15 V | at most 1.5 V | 1.318 V | res_bcs_hbt_wcs |
+| rlm_lane, level RLM at 28 GBd, chosen setting | at least 0.955 | 0.9535, not met | res_bcs_hbt_wcs_hot, setting 3, code 31 |
+| psrr, 20 mismatch samples | at least 30 dB | 39.17 dB | ss_cold_iref210, sample 17 |
+| sink_headroom, 2.85 V | at least 0.2 V | 0.265 V | ss_cold_iref210 |
+| sink_trough, 2.85 V, at rest (pending row headroom_at_rest) | at least 0.17 V | 0.256 V | ss_cold_iref210 |
+| cascode_margin, 2.85 V | at least 0.1 V | 0.190 V | ss_hot_iref190 |
+| q1_vce_min, 2.85 V, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.523 V | res_wcs_hbt_bcs |
+| q3_vce_min, 2.85 V, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.661 V | res_wcs_hbt_bcs |
 | loop_margin, offset loop's phase margin | at least 45 deg | 93.5 deg | ss_cold_iref210 |
-| loop_unity, offset loop's unity-gain frequency | at most 1 MHz | 0.296 MHz | ff_cold_iref190 |
+| loop_unity, offset loop's unity-gain frequency | at most 1 MHz | 0.300 MHz | ff_cold_iref190 |
 
 The four-lane array forms signoff/ketld_array.toml, whose rows are the
 project's own, at the four locked corners. Lane 2 is the victim and the
@@ -132,89 +134,94 @@ lane that is powered down.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| array_bw, bandwidth of each lane in the array | at least 20 GHz | 20.07 GHz | ss_hot |
+| array_bw, bandwidth of each lane in the array | at least 20 GHz | 20.25 GHz | ss_hot |
 | array_peaking, gain peaking | at most 1 dB | 0.43 dB | ff_cold |
 | xtalk_adjacent, from an adjacent aggressor, 1 GHz to 20 GHz | at most -35 dB | -53.0 dB | ff_cold |
 | xtalk_next, from a next-but-one aggressor, 1 GHz to 20 GHz | at most -35 dB | -71.4 dB | ff_cold |
-| victim_rlm, level RLM with three aggressors running PRBS13Q | at least 0.955 | 0.9647 | ss_hot |
-| victim_rlm_change, the same less with quiet aggressors | -0.005 to 0.005 | 0.0000 | ss_hot |
-| array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples | at least 30 dB | 37.45 dB | ss_hot, sample 16 |
-| supply_peak, ripple on the die over the package-side ripple | at most 2 | 1.50 | ff_cold |
-| array_power, four lanes | at most 920 mW | 759.3 mW | tt |
+| victim_rlm, level RLM with three aggressors running PRBS13Q | at least 0.955 | 0.9661 | ss_hot |
+| victim_rlm_change, the same less with quiet aggressors | -0.005 to 0.005 | 0.0001 | ss_hot |
+| array_psrr, each lane's output over the package-side ripple at 1 GHz, 20 mismatch samples | at least 30 dB | 34.45 dB | ss_hot, sample 15 |
+| supply_peak, ripple on the die over the package-side ripple | at most 2 | 1.38 | ff_cold |
+| array_power, four lanes | at most 920 mW | 801.8 mW | tt |
 | down_current, a lane with IREF absent beside three running | at most 1 mA | 0.320 mA | ss_hot |
-| down_output, that lane's differential output | at most 20 mVpp | 3.76 mV | ss_hot |
+| down_output, that lane's differential output | at most 20 mVpp | 3.82 mV | ss_hot |
 
-The figures are from `.ci/run` on a clean clone of commit 79841ba with an
-empty HOME, which exited 0 in 28.2 minutes on 8 cores. `signoff run
-signoff/ketld.toml` ended SIGNOFF OPEN, its one failing row being the sink
-headroom with mismatch (0.183 V at ss_cold, sample 8), which stands in
-`signoff/pending`, with the planted output swap caught by the swing row and
-the planted pre-driver slip caught by the rlm row. `signoff run
-signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean, LVS matched and
-the planted layout fault caught, and `signoff run signoff/ketld_array.toml`
-ended SIGNOFF PASS. `signoff run signoff/ketld_crossed.toml` ended SIGNOFF
-OPEN, its one failing row being the level RLM at res_bcs_hbt_wcs_hot
-(0.948 at setting 3), which stands in `signoff/pending`.
+The figures are from `.ci/run` on a clean clone of commit dc30ef6 with an
+empty HOME, which exited 0 in 39.0 minutes of wall time on 8 cores and
+215.4 core-minutes of user time. `signoff run signoff/ketld.toml` ended
+SIGNOFF PASS, with the planted output swap caught by the loop_margin row
+and the planted pre-driver slip caught by the model's setting_range row.
+`signoff run signoff/ketld_core.toml` ended SIGNOFF PASS with DRC clean,
+LVS matched and the planted layout fault caught, and `signoff run
+signoff/ketld_array.toml` ended SIGNOFF PASS. `signoff run
+signoff/ketld_crossed.toml` ended SIGNOFF OPEN, its one failing row being
+the level RLM at res_bcs_hbt_wcs_hot (0.9535 at code 31 and 0.9544 at
+code 16, setting 3), which stands in `signoff/pending`. The headroom rows
+q1_vce_min, q3_vce_min and sink_trough pass in both configurations but are
+measured with no input in the bench's transient, so they hold nothing at
+full swing (pending row headroom_at_rest).
+
+The bias block's reference is eight Nx=1 instances at the sinks' density,
+fed from the IREF pin by an nmos diode and a pmos multiplier, and the
+helpers that set the sinks' base line and the tail's are groups of eight
+and sixteen, so no single instance sets a current of the lane (design
+failures, section 50). Over 20 mismatch samples at tt the 32 mA tail
+spreads by 1.69 % (8.1 % to 8.5 % before), the sink headroom with mismatch
+at ss_cold reads 0.263 V at worst (0.183 V before), and the supply power
+with mismatch at ss_hot spreads from 182.7 mW to 192.7 mW (160.7 mW to
+204.8 mW before). The reference, its multiplier and the doubled helper
+current cost 10.7 mW at tt.
 
 Two pins, SW1 and SW0, select four gains of the pre-driver in steps of
 about 8 % at DC (datasheet, section 7.3), and a production search on a
 28 GBd outer-level pattern at code 31 chooses the lowest setting whose
 swing reaches 1.546 V (section 7.4). Over the crossed configuration it
-chooses setting 0 at five corners, 1 at ff_hot_2v85 and res_bcs_hbt_wcs,
-and 3 at res_bcs_hbt_wcs_hot, and every chosen setting gives 1.5 V (1.560 V
-at worst). At res_bcs_hbt_wcs_hot that swing comes with a level RLM of
-0.948, and no setting gives both (design failures, sections 43 to 46). The
-setting's open switches added emitter peaking, so the peaking capacitor is
-smaller and the bandwidth at ss_hot is 20.09 GHz (20.54 GHz before). The
-new instances also moved every later mismatch draw, and seed 8 now draws
-the reference device's VBE 12.9 mV high, which takes the sink headroom at
-ss_cold to 0.183 V (section 48). `make swing_hold` holds the setting chosen
-at 27 C at 0 C and 85 C at every locked process corner, 1.597 V at worst.
+chooses setting 0 at six corners, 1 at res_bcs_hbt_wcs and 3 at
+res_bcs_hbt_wcs_hot, and every chosen setting gives 1.5 V (1.606 V at
+worst, ff_hot_2v85). At res_bcs_hbt_wcs_hot the top setting gives 1.620 V
+to 1.675 V with a level RLM of 0.9535 to 0.9552, short of 0.955 at codes
+31 and 16 (design failures, sections 43 to 46). `make swing_hold` at
+commit 79841ba held the setting chosen at 27 C at 0 C and 85 C at every
+locked process corner, 1.597 V at worst.
 
 The characterisation of the datasheet's section 5.3 comes from the same
-run: input S11 at -25.3 dB worst, group delay spread 1.07 ps to 2.28 ps,
-output noise 2.40 mV rms at tt (SNR 46.4 dB against the PAM4 level spacing,
-a .noise estimate), output 1 dB compression at 2.62 Vppd to 3.05 Vppd, the
-offset's sigma 4.70 mV, and supply power with mismatch from 160.7 mW to
-204.8 mW at ss_hot.
+run: input S11 at -25.3 dB worst, group delay spread 1.05 ps to 2.28 ps,
+output noise 2.41 mV rms at tt (SNR 46.3 dB against the PAM4 level
+spacing, a .noise estimate), output 1 dB compression at 2.59 Vppd to
+3.07 Vppd, and the offset's sigma 4.70 mV.
 
-The model bench reads the model within 0.94 dB of the transistors' HD3 at
-code 16 and its RLM from 0.0028 below to 0.0007 above theirs, and its gain
-step to the top setting within 0.016 dB of the lane's. The model's 28 GBd
-run takes less than a hundredth of the transistors' CPU time (a ratio of
-187 to 301). The model leaves out the offset loop, which acts below
-0.31 MHz.
+The model bench reads the model within 0.97 dB of the transistors' HD3 at
+code 16 and its RLM from 0.0042 below to 0.0012 above theirs, and its gain
+step to the top setting within 0.019 dB of the lane's. The model leaves
+out the offset loop, which acts below 0.32 MHz.
 
-The recorded runs at commit bbf79dc are IREF at plus and minus 10 % (`make
-iref`) and the overdrive run (`make overdrive`), made before the swing
-setting. The sampled pam4 run (`make pam4_samples`,
-doc/results/pam4_samples.csv) is at commit 00b0f9e. With 20 mismatch
-samples at ss_hot the level RLM averages 0.960 with a sigma of 0.0073 and
-falls to 0.925 at worst (sample 18, code 31), 4 of 60 values under 0.95,
-while the output offset's sigma is 4.5 mV. `make attribution`
-(doc/results/attribution.csv) reruns the five worst samples with one
-group's mismatch held at nominal at a time. At code 31 their RLM follows
-the lowest VCE of Q1 at full swing, 0.2770 V with every draw held and
-0.2205 V in sample 18. The base-drive pair Q5 and Q6, the level of B3 that
-ketld_bias sets and the transconductor's own pair each take part of that
-room, and no group drawn alone costs more than 0.009 of RLM. At 180 uA every row holds (swing 1.557 V at
-ss_hot), and at 220 uA every row holds except the sampled sink headroom at
-ss_cold (0.151 V). At 800 mVppd and 3.15 V no HBT passes 1.46 V. `make
-swing_hold` (doc/results/swing_hold.csv and swing_setting.csv) is at commit
-79841ba. The other records in doc/results (the 32-code HD3 sweep, the
-doubler alone, the power-up, the kicked transient, the typical curves, the
-trim records, the coils at Q 5 and Q 20 and the array's curves) name the
-older commits that made them in their headers.
+The sampled pam4 run (`make pam4_samples` at commit adb4a78,
+doc/results/pam4_samples.csv) reads, over 20 mismatch samples at ss_hot,
+a level RLM of 0.9627 on average with a sigma of 0.0048 and 0.9455 at
+worst (sample 17, code 31), 2 of 60 values under 0.95, with the output
+offset's sigma at 4.6 mV. `make attribution` (doc/results/attribution.csv)
+reruns samples 17 and 18 at code 31 with one group's mismatch held at
+nominal at a time, and the base-drive pair Q5 and Q6 gives back most of the
+loss (design failures, sections 49 and 58). The recorded runs at commit
+bbf79dc are IREF at plus and minus 10 % (`make iref`) and the overdrive
+run (`make overdrive`), made before the swing setting and the averaged
+bias. At 180 uA every row held then (swing 1.557 V at ss_hot), and at
+220 uA every row but the sampled sink headroom at ss_cold (0.151 V). At
+800 mVppd and 3.15 V no HBT passed 1.46 V. The other records in
+doc/results (the 32-code HD3 sweep, the doubler alone, the power-up, the
+kicked transient, the typical curves, the trim records, the coils at Q 5
+and Q 20 and the array's curves) name the older commits that made them in
+their headers.
 
 These items are unmet or not built yet, and stand in `signoff/pending`:
 
 | Item | Best figure | Reason |
 |---|---|---|
 | trim_authority | the best code is at most 0.02 dB below code 0 | out of reach after three recorded attempts (design failures, sections 1, 11 and 12) |
-| ketld_crossed:spec:rlm_lane | 0.948 at res_bcs_hbt_wcs_hot, setting 3, with 1.560 V of swing | three recorded attempts (design failures, sections 43, 44 and 46); at that corner the RLM falls by about 0.1 for each volt of swing above 1.3 V, and most of the compression is in the core's transconductor |
-| rlm_mismatch | 0.925 at ss_hot, sample 18, code 31 (4 of 60 values under 0.95) | the level RLM with mismatch follows Q1's lowest VCE at full swing, which the base-drive pair, the bias block and the transconductor's pair take together (make attribution); no row holds it yet |
-| ketld:spec:sink_headroom_mismatch | 0.183 V at ss_cold, sample 8 | the new instances moved the mismatch draws, and seed 8 draws the one reference device's VBE 12.9 mV high (design failures, section 48) |
-| ci_time | 28.2 min (79841ba) on 8 cores; 30.7 and 31.9 min on earlier commits | under the 30-minute aim in the last run, over it in two earlier ones, with the drawn pre-driver and bias still to come |
+| ketld_crossed:spec:rlm_lane | 0.9535 at res_bcs_hbt_wcs_hot, setting 3, code 31, with 1.620 V of swing | three recorded attempts (design failures, sections 43, 44 and 46); at that corner the RLM falls by about 0.1 for each volt of swing above 1.3 V, and most of the compression is in the core's transconductor |
+| rlm_mismatch | 0.9455 at ss_hot, sample 17, code 31 (2 of 60 values under 0.95) | the base-drive pair Q5 and Q6 splits Q1's room at full swing between the sides (make attribution, design failures, section 58); no row holds it yet |
+| headroom_at_rest | q1_vce_min, q3_vce_min and sink_trough measured with no input | the headroom bench's amplitude returns as zero after the reset for its operating point (design review, F1) |
+| ci_time | 39.0 min and 215.4 core-minutes (dc30ef6) on 8 cores | over the 30 minutes and 180 core-minutes; the averaged bias adds about 23 % to every lane transient, and the drawn pre-driver and bias still have to fit |
 | gain_recovery | 6.6 % of gain lost from 0 C to 85 C at the low-gain crossing | both ends of the gain spread are at 85 C, so a gain that rises with temperature lifts the high-gain crossing (design failures, section 44); the search's margin carries the drift |
 | pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
 
