@@ -40,10 +40,12 @@ XMPO13 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p 
 XMPO14 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMPO15 PM     PG     VCC    VCC  sg13_hv_pmos w=30u l=0.6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
-* With IREF absent the pull-down holds CR at VEE, where the output alone
-* would stand the whole supply. A series pmos with its gate at VEE stops
-* conducting once PM falls to about a threshold, and shares the supply.
-* In use it is a switch of about 0.13 V.
+* In a lane powered up with IREF absent the pull-down holds CR at VEE,
+* where the output alone would stand the whole supply. A series pmos with
+* its gate at VEE stops conducting once PM falls to about a threshold, and
+* shares the supply. In use it is a switch of about 0.13 V. Above 3.0 V on
+* a hot die the output's leakage outruns the pull-down once IREF is
+* removed from a running lane, and the helpers stay on.
 XMPS   CR     VEE    PM     VCC  sg13_hv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
 * pull-downs that hold the pin and the helpers' base line with IREF absent

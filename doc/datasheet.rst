@@ -106,7 +106,8 @@ The pins of the lane are listed below.
    * - INP, INN
      - input
      - differential input, 50 ohm to an RC-filtered node near VCC on each
-       side, for an AC-coupled source
+       side, for an AC-coupled source. A coupling that holds the pins low
+       while VCC ramps overstresses Q7 to Q10 at 3.15 V (section 4).
    * - OUTP, OUTN
      - output
      - differential output, 50 ohm in series with a 170 pH coil to VCC on
@@ -114,7 +115,9 @@ The pins of the lane are listed below.
    * - IREF
      - input
      - 200 uA plus or minus 5 % into the pin, which sits at about 1.1 V.
-       With IREF absent every current is off (power-down).
+       A lane powered up with IREF absent is powered down. Removing IREF
+       from a running lane above 3.0 V on a hot die leaves the bias helpers
+       conducting and the supply current over 1 mA (section 5.3).
    * - TRIM4 to TRIM0
      - input
      - static trim code, 0 V or VCC, TRIM4 is the most significant bit, an
@@ -174,6 +177,19 @@ EMF is twice the input swing, loads each output with 100 fF and feeds IREF
 from a current source. The pattern benches and the vce bench put 50 mVpp of
 875 MHz ripple on VCC. The vce rows run every corner at 3.15 V, and the
 headroom rows every corner at 2.85 V.
+
+The power-up rows ramp VCC and IREF in 200 ns, 1 us apart in either order,
+with the same floating source, so INP and INN rise with VCC through the
+terminations. A grounded source coupled through 10 nF a side holds INP and
+INN low while VCC rises, and at 3.15 V with a ramp of 10 us or less three
+power-up rows fail. The input followers Q7 and Q8 reach 3.15 V against the
+3.0 V of power_up_vce, the pre-driver pair Q9 and Q10, whose bases are left
+open, reaches 2.44 V against the 1.5 V of power_up_open_base, and with the
+setting pins set the setting switches reach 3.005 V at ss_hot against the
+3.0 V of power_up_mos. With a 100 us ramp the pins nearly follow VCC and
+Q7 and Q8 peak at 1.56 V. These figures are from the power_up bench with
+that source in place of its own, run at commit 4949d80 with the blocks as
+schematics at ff_cold and ss_hot, and no row holds them.
 
 A second configuration (signoff/ketld_crossed.toml) holds the lane's rows at
 the crossings of passives and HBTs that the corners above do not hold, and at
@@ -328,9 +344,17 @@ bench that CI runs, in the CI run named above, unless another run is named.
    * - Tail current with mismatch
      - 32.24 mA mean, sigma 1.69 % of the mean, NBT - NB sigma 1.37 mV
      - tail, 20 samples at tt, seeds 1 to 20 (row tail_spread)
-   * - Supply current with IREF absent (power-down)
+   * - Supply current of a lane powered up with IREF absent (power-down),
+       trim and setting pins open
      - 0.47 mA at ff_cold, 0.37 mA at ss_hot, 3.15 V
-     - power_up (row power_down_current)
+     - power_up, 0.4 us to 0.8 us after VCC is up (row power_down_current)
+   * - Supply current after IREF is removed from a running lane, pins open
+     - 1.79 mA with fast MOSFETs and best-case passives and HBTs, and
+       1.25 mA at tt, both at 85 C and 3.15 V and over the 1 mA of
+       power_down_current. At 3.0 V and below, and at the four corners of
+       section 4, 0.47 mA at most
+     - IREF stepped to zero in 10 ns and read 90 us to 100 us later, run at
+       commit 4949d80 with the blocks as schematics (no bench holds it)
 
 The input S11 is worst at 14 GHz at every corner but ff_cold, where the
 terminations' low resistance sets it at 100 MHz. The noise is the
@@ -347,8 +371,20 @@ the four corners of section 4, psrr with 20 samples at ss_cold). At 180 uA
 every row holds, with the swing at 1.557 V and the level RLM at 0.9577 at
 ss_hot. At 220 uA every row holds except the sampled sink headroom at
 ss_cold, whose worst of 20 samples is 0.151 V (sample 10), and the power
-reaches 221.7 mW at ff_cold. With IREF absent every current is off and the
-lane draws 0.47 mA at most (power_down_current).
+reaches 221.7 mW at ff_cold.
+
+A lane powered up with IREF absent draws 0.47 mA at most with its trim and
+setting pins open (power_down_current), and each pin tied to VCC adds the
+current of its 20 kohm pull-down. A lane whose IREF is removed while it
+runs above 3.0 V on a hot die does not settle at that current, and fails
+the 1 mA row (table above). The pmos multiplier's leakage then reaches CR
+through XMPS faster than the pull-down drains it, so the helper groups
+conduct into RNB and RNBT. NB stays at 0.22 V or less, so the sinks stay
+off. A power-down that lasts also fails power_up_mos, whose bench reads
+only its first 0.8 us. PG rises to VCC and leaves 3.14 V across the pin
+mirror's output XMIO at 3.15 V, over the 3.0 V of the hv nmos (DC operating
+points at 3.15 V of the tt, ss_hot and ff_cold corners, run at commit
+4949d80).
 
 At twice the input swing (800 mVppd, 3.15 V, ``make overdrive`` at commit
 bbf79dc, doc/results/overdrive.csv) no HBT passes 1.46 V (Q3 at ss_cold),
@@ -808,6 +844,10 @@ lane that is powered down.
 
 .. include:: tables/ketld_array_electrical.rst
 
+The down rows run at ss_hot and 2.85 V with lane 2's IREF at zero from the
+operating point on. A lane whose IREF is removed while it runs above 3.0 V
+on a hot die draws more than 1 mA (section 5.3).
+
 The victim's aggressors run PRBS13Q shifted by 1171, 2903 and 5237 symbols,
 so none runs in step with the victim or with another. With them running the
 victim's fit residual rises from 7.69 mV to 7.86 mV and its swing falls from
@@ -916,6 +956,15 @@ The items below are unmet and stand in ``signoff/pending``.
        rises with temperature lifts the high-gain crossing, whose RLM
        binds (design failures, section 44). The search's margin and its
        repetition every 20 K carry the drift.
+   * - power-down and power-up outside the power_up bench's conditions
+       (rows power_down_current, power_up_mos, power_up_vce and
+       power_up_open_base)
+     - 1.79 mA after IREF is removed at 85 C and 3.15 V with fast MOSFETs,
+       XMIO at 3.14 V in a lasting power-down, and Q7 and Q8 at 3.15 V with
+       an AC-coupled source (sections 4 and 5.3)
+     - the bench powers up from a floating source and reads 0.8 us of
+       power-down, so its rows do not hold these cases, and no circuit
+       change has been made for them
    * - drawn pre-driver and bias
      - not built
      - the layouts of ketld_pre, with its offset loop, and ketld_bias are

@@ -431,6 +431,13 @@ listed below in the same form.
        215.4 core-minutes in the CI run of commit dc30ef6, over the budget
        because the averaged bias adds about 23 % to every lane
        transient; pending row ``ci_time``
+   * - G1
+     - At 3.15 V, IREF removed from a hot lane leaves its helpers on, a
+       lasting power-down overstresses XMIO, and an AC-coupled source
+       overstresses Q7 to Q10.
+     - moderate
+     - None, documented in the datasheet.
+     - pending row ``power_down_states``
 
 3 Changes found in design
 =========================

@@ -798,7 +798,8 @@ F2), and the sink headroom with mismatch read 0.183 V at ss_cold (section
 48). The reference is now eight Nx=1 instances at 0.2 mA each, fed from the
 pin by an nmos diode, an nmos 1:2 and a pmos 1:4 mirror, and the helpers are
 groups of eight and sixteen Nx=1 instances at the same density. With
-IREF absent, pull-downs hold the pin and the helpers' base line CR at VEE.
+IREF absent at power-up, pull-downs hold the pin and the helpers' base line
+CR at VEE.
 The bias bench now reads the tail as a current. Over 20 samples at tt
 (seeds 1 to 20) the tail's sigma is 1.69 % of its 32.24 mA and NBT - NB
 spreads by 1.37 mV, and 20 samples of other seeds (``--seed 101``) read
@@ -838,8 +839,8 @@ bench read 3.110 V at ff_cold and 3.115 V at ss_hot on power_up_mos, over
 its 3.0 V. A series pmos with its gate at VEE (XMPS) now stops conducting
 once its source falls to about a threshold, and the output peaks at
 2.11 V. In use it drops about 0.13 V. The worst MOSFET is now the nmos
-mirror's output at 2.848 V (ff_cold) and 2.883 V (ss_hot) with IREF absent
-(power_up at 3.15 V, working tree).
+mirror's output at 2.848 V (ff_cold) and 2.883 V (ss_hot) in the bench's
+0.8 us of power-down (power_up at 3.15 V, working tree).
 
 54 Unequal helper densities lifted the tail
 ===========================================

@@ -44,9 +44,9 @@ The ports of the top cell are listed below.
 
 | Port | Direction | Level at typical |
 |---|---|---|
-| INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd |
+| INP, INN | input | common mode at VCC (AC-coupled source), 400 mVppd; a coupling that holds the pins low while VCC ramps overstresses Q7 to Q10 at 3.15 V (datasheet, section 4) |
 | OUTP, OUTN | output | 50 ohm and a 170 pH coil to VCC a side, common mode VCC - 0.81 V, 1.65 V to 1.86 V outer swing at full input over the locked corners with the setting pins open (CI run of commit dc30ef6) |
-| IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.1 V (one nmos VGS); with IREF absent the lane is powered down |
+| IREF | input | 200 uA plus or minus 5 % into the pin, pin at about 1.1 V (one nmos VGS); a lane powered up with IREF absent is powered down, but one whose IREF is removed while it runs above 3.0 V on a hot die draws over 1 mA (datasheet, section 5.3) |
 | TRIM4 to TRIM0 | input | static, 0 V or VCC, TRIM4 is the MSB, an open pin reads 0 |
 | SW1, SW0 | input | static swing setting 0 to 3, 0 V or VCC, SW1 is the MSB, an open pin reads 0; chosen by the search of the datasheet's section 7.4 |
 | VCC | supply | 3.0 V with the DSP's ripple |
@@ -87,10 +87,10 @@ its typical figure at tt beside the worst, generated from the same run.
 | cascode_margin (own), smallest VDS above VDSAT of every hv cascode and pmos multiplier output | at least 0.1 V | 0.240 V | 0.187 V | ss_hot |
 | q1_vce_min (own), lowest VCE of Q1 and Q2, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.615 V | 0.548 V | ss_hot |
 | q3_vce_min (own), lowest VCE of Q3 and Q4, at rest (pending row headroom_at_rest) | at least 0.4 V | 0.741 V | 0.702 V | ss_hot |
-| power_up_open_base (own), peak VCE of an open-base HBT through power-up | at most 1.5 V | not run | 0.843 V | ff_cold |
-| power_up_vce (own), peak VCE of any HBT through power-up and power-down | at most 3.0 V | not run | 2.626 V | ss_hot |
-| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET | at most 3.0 V | not run | 2.883 V | ss_hot |
-| power_down_current (own), supply current with IREF absent | at most 1 mA | not run | 0.4675 mA | ff_cold |
+| power_up_open_base (own), peak VCE of an open-base HBT through 200 ns ramps from a floating source; an AC-coupled source fails it | at most 1.5 V | not run | 0.843 V | ff_cold |
+| power_up_vce (own), peak VCE of any HBT through the same ramps and the first 0.8 us of power-down; an AC-coupled source fails it | at most 3.0 V | not run | 2.626 V | ss_hot |
+| power_up_mos (own), largest VDS, VGD or VGS of any MOSFET through the same ramps and 0.8 us; XMIO fails it in a lasting power-down at 3.15 V | at most 3.0 V | not run | 2.883 V | ss_hot |
+| power_down_current (own), supply current of a lane powered up with IREF absent, pins open; IREF removed from a running lane above 3.0 V on a hot die fails it | at most 1 mA | not run | 0.4675 mA | ff_cold |
 | offset_sigma (own), output offset's sigma over 20 samples | at most 20 mV | not run | 4.70 mV | ss_hot |
 | rlm_offset (own), level RLM with the source offset by 14.3 mV at the pins | at least 0.95 | not run | 0.961 | ss_hot, -14.3 mV |
 | loop_margin (own), offset loop's phase margin | at least 45 deg | 94.2 deg | 93.7 deg | ss_cold |
@@ -223,6 +223,7 @@ These items are unmet or not built yet, and stand in `signoff/pending`:
 | headroom_at_rest | q1_vce_min, q3_vce_min and sink_trough measured with no input | the headroom bench's amplitude returns as zero after the reset for its operating point (design review, F1) |
 | ci_time | 39.0 min and 215.4 core-minutes (dc30ef6) on 8 cores | over the 30 minutes and 180 core-minutes; the averaged bias adds about 23 % to every lane transient, and the drawn pre-driver and bias still have to fit |
 | gain_recovery | 6.6 % of gain lost from 0 C to 85 C at the low-gain crossing | both ends of the gain spread are at 85 C, so a gain that rises with temperature lifts the high-gain crossing (design failures, section 44); the search's margin carries the drift |
+| power_down_states | 1.79 mA after IREF is removed at 85 C and 3.15 V with fast MOSFETs, XMIO at 3.14 V in a lasting power-down, Q7 and Q8 at 3.15 V with an AC-coupled source (runs at commit 4949d80, blocks as schematics) | the power_up bench powers up from a floating source and reads only 0.8 us of power-down, so no row holds these cases (datasheet, sections 3, 4 and 5.3) |
 | pre_drawn, bias_drawn | none yet | ketld_pre and ketld_bias are not drawn yet |
 
 The model departs from the plan in one point. Its dynamic term is fitted to
